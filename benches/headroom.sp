@@ -1,0 +1,108 @@
+* VDBA stack headroom with w at vref, codes 115 and 255
+vavdd avdd 0 {vdd}
+vpd pd 0 0
+
+* chip bias stand-ins, iref 5 uA and ia 10 uA
+irefsrc avdd nref 5u
+xnref nref nref 0 0 sg13_hv_nmos w=10u l=5u
+xnrefo iref nref 0 0 sg13_hv_nmos w=10u l=5u
+iasrc avdd na 10u
+xna na na 0 0 sg13_hv_nmos w=10u l=5u
+xnao ia na 0 0 sg13_hv_nmos w=10u l=5u
+
+* trim code, set from the control section
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+vb3 b3 0 0
+vb4 b4 0 0
+vb5 b5 0 0
+vb6 b6 0 0
+vb7 b7 0 0
+
+* bias chain
+xdac iref b0 b1 b2 b3 b4 b5 b6 b7 ib pd avdd 0 dac
+xsq ib ia itail_i itail_q ibf_i ibf_q idamp_i idamp_q iref_rep ia_gate pd avdd 0 squarer
+xbias ia_gate iref_rep vref ibc_i ibc_q ibagc pd avdd 0 bias
+
+* loads of the bias outputs
+xldi idamp_i idamp_i avdd avdd sg13_hv_pmos w=10u l=2u
+xldq idamp_q idamp_q avdd avdd sg13_hv_pmos w=10u l=2u
+xlci ibc_i ibc_i avdd avdd sg13_hv_pmos w=20u l=2u
+xlcq ibc_q ibc_q avdd avdd sg13_hv_pmos w=20u l=2u
+xlca ibagc ibagc avdd avdd sg13_hv_pmos w=20u l=2u
+
+* both VDBAs as in the loop, each z held where its w equals vref
+xvi vref w2 z1 w1 itail_i ibf_i pd avdd 0 vdba
+xvq w1 vref z2 w2 itail_q ibf_q pd avdd 0 vdba
+vz1 z1 0 dc 1.0
+vz2 z2 0 dc 1.0
+* wire estimates on w
+cw1 w1 0 0.3p
+cw2 w2 0 0.3p
+
+.control
+set num_threads=1
+setplot new
+set store = $curplot
+let high = 3.3
+op
+let cur = v(avdd)
+set val = "$&cur"
+destroy $curplot
+setplot $store
+let high = $val
+
+foreach code 115 255
+  let c = $code
+  let k = 0
+  while k < 8
+    let bit = floor(c / 2^k) - 2 * floor(c / 2^(k + 1))
+    let level = bit * high
+    alter vb{$&k} = $&level
+    let k = k + 1
+  end
+
+  * servo z1 and z2 so that w1 = w2 = vref
+  let z1dc = 1.0
+  let z2dc = 1.0
+  let iter = 0
+  while iter < 8
+    alter vz1 dc = $&z1dc
+    alter vz2 dc = $&z2dc
+    op
+    let cur = v(vref) - v(w1)
+    set d1 = "$&cur"
+    let cur = v(vref) - v(w2)
+    set d2 = "$&cur"
+    destroy $curplot
+    setplot $store
+    let z1dc = z1dc + $d1
+    let z2dc = z2dc + $d2
+    let iter = iter + 1
+  end
+  alter vz1 dc = $&z1dc
+  alter vz2 dc = $&z2dc
+  op
+
+  * smallest Vds - Vdsat of tail, pair and mirror in both VDBAs
+  let m = 10
+  foreach inst xvi xvq
+    foreach dev xtail.nsg13_hv_pmos xmp.nsg13_hv_pmos xmn.nsg13_hv_pmos xld.nsg13_hv_nmos xlz.nsg13_hv_nmos
+      let cur = @n.{$inst}.{$dev}[vds] - @n.{$inst}.{$dev}[vdss]
+      if cur < m
+        let m = cur
+      end
+    end
+  end
+  let mmv = 1000 * m
+  let vr = v(vref)
+  set mres = "$&mmv"
+  set vres = "$&vr"
+  destroy $curplot
+  setplot $store
+  echo "margin{$code}_mv = $mres"
+  echo "vref{$code}_v = $vres"
+end
+.endc
+.end

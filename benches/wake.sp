@@ -1,0 +1,16 @@
+* wake: power-down release to clk_good at the nominal code
+.include $ROOT/benches/harness.sp
+.include $ROOT/circuits/onset_quad.sp
+.include $ROOT/circuits/sequencer_cosim.sp
+.param code=115
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+xh avdd dvdd ph0 ph1 ph2 ph3 clk_good pd harness code={code} release=1u
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(xh.xdut.w1) v(xh.xdut.w2) v(xh.xdut.vctrl) v(ph0) v(ph1) v(ph2) v(ph3) v(clk_good) i(vavdd) i(vdvdd)
+tran 1n 45u 0 2n
+wrdata wake.txt v(xh.xdut.w1) v(xh.xdut.w2) v(xh.xdut.vctrl) v(ph0) v(ph1) v(ph2) v(ph3) v(clk_good) i(vavdd) i(vdvdd)
+.endc
+.end

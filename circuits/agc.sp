@@ -1,0 +1,88 @@
+* agc: amplitude detector, integrator with zero and clamp, driving vctrl
+
+.subckt agc w1 w2 vref ib vctrl pd avdd vss
+
+* local pd inverter
+xMpdp pdb pd avdd avdd sg13_hv_pmos w=1u l=0.5u         ; logic only, no static current
+xMpdn pdb pd vss vss sg13_hv_nmos w=0.5u l=0.5u
+
+* bias input and detector tails
+xMib ib ib avdd avdd sg13_hv_pmos w=48u l=4u            ; receives ibagc, Vov about 0.25 V
+xMt1 cs1 ib avdd avdd sg13_hv_pmos w=6u l=4u            ; eighth of ib for each unbalanced pair
+xMt2 cs2 ib avdd avdd sg13_hv_pmos w=6u l=4u
+xMt3 cs3 ib avdd avdd sg13_hv_pmos w=6u l=4u
+xMt4 cs4 ib avdd avdd sg13_hv_pmos w=6u l=4u
+
+* detector for w1
+* Each cell is two pairs with 6:1 width ratios in opposite senses. Their crossed
+* outputs give x - y as an even function of (w - vref), close to a square law
+* at 150 mV, so the sum of the quadrature cells has almost no ripple.
+xM1a x w1 cs1 cs1 sg13_hv_pmos w=24u l=4u               ; 6 units
+xM1b y vref cs1 cs1 sg13_hv_pmos w=4u l=4u              ; 1 unit, Vov sets the curvature
+xM1c y w1 cs2 cs2 sg13_hv_pmos w=4u l=4u
+xM1d x vref cs2 cs2 sg13_hv_pmos w=24u l=4u
+
+* detector for w2
+xM2a x w2 cs3 cs3 sg13_hv_pmos w=24u l=4u
+xM2b y vref cs3 cs3 sg13_hv_pmos w=4u l=4u
+xM2c y w2 cs4 cs4 sg13_hv_pmos w=4u l=4u
+xM2d x vref cs4 cs4 sg13_hv_pmos w=24u l=4u
+
+* detector loads
+xMxd x x vss vss sg13_hv_nmos w=8u l=4u                 ; about 4 uA, Vov about 0.2 V
+xMyd y y vss vss sg13_hv_nmos w=8u l=4u                 ; same size as x for symmetric pair loads
+
+* output currents, quarter scale
+xMxo vctrl x vss vss sg13_hv_nmos w=2u l=4u
+xMym q y vss vss sg13_hv_nmos w=2u l=4u
+xMqd q q avdd avdd sg13_hv_pmos w=2u l=4u
+xMqo vctrl q avdd avdd sg13_hv_pmos w=2u l=4u
+
+* amplitude reference
+* Sets the amplitude where the quarter-scale x - y equals this current.
+xMref vctrl ib avdd avdd sg13_hv_pmos w=3.6u l=4u
+
+* integrator with zero and ripple pole
+xRz vctrl k vss rhigh w=0.5u l=210u                     ; about 620 kohm, zero near a quarter of the crossover
+xCa ka vss cap_cmim w=47u l=47u                         ; Ca/(Ca+Cb) sets the release preset
+xCb k vss cap_cmim w=64u l=64u
+xCp vctrl vss cap_cmim w=20u l=20u                      ; ripple pole near four times the crossover
+
+* Ca is charged to avdd and Cb emptied in power-down. At release they are joined,
+* so the shared charge lands vctrl near the high clamp without any static current.
+xSka ka pdb avdd avdd sg13_hv_pmos w=1u l=0.5u
+xSk k pd vss vss sg13_hv_nmos w=1u l=0.5u
+xSjn ka pdb k vss sg13_hv_nmos w=4u l=0.5u
+xSjp ka pd k avdd sg13_hv_pmos w=4u l=0.5u
+
+* high clamp, most damping
+xMch_s ah ib avdd avdd sg13_hv_pmos w=2.4u l=4u         ; 0.5 uA
+xMhd gh gh ah ah sg13_hv_pmos w=8u l=4u                 ; Vov about 0.15 V
+xRh gh vss vss rhigh w=0.5u l=340u
+xMch vss gh vctrl vctrl sg13_hv_pmos w=16u l=4u         ; twice the reference, holds up to 1 uA at the edge
+
+* low clamp, most negative damping
+xMcl_s gl ib avdd avdd sg13_hv_pmos w=2.4u l=4u         ; 0.5 uA
+xMld gl gl bl vss sg13_hv_nmos w=4u l=4u
+xMlp vss vss bl bl sg13_hv_pmos w=8u l=4u
+xMcl avdd gl vctrl vss sg13_hv_nmos w=8u l=4u           ; twice the reference
+
+* power-down
+xSib ib pdb avdd avdd sg13_hv_pmos w=1u l=0.5u
+xSq q pdb avdd avdd sg13_hv_pmos w=1u l=0.5u
+xScs1 cs1 pd vss vss sg13_hv_nmos w=0.5u l=0.5u
+xScs2 cs2 pd vss vss sg13_hv_nmos w=0.5u l=0.5u
+xScs3 cs3 pd vss vss sg13_hv_nmos w=0.5u l=0.5u
+xScs4 cs4 pd vss vss sg13_hv_nmos w=0.5u l=0.5u
+xSx x pd vss vss sg13_hv_nmos w=0.5u l=0.5u
+xSy y pd vss vss sg13_hv_nmos w=0.5u l=0.5u
+xSah ah pd vss vss sg13_hv_nmos w=0.5u l=0.5u
+xSgl gl pd vss vss sg13_hv_nmos w=0.5u l=0.5u
+xSbl bl pd vss vss sg13_hv_nmos w=0.5u l=0.5u
+
+* wire estimates
+Cw_x x vss 10f
+Cw_y y vss 10f
+Cw_vctrl vctrl vss 20f
+
+.ends agc

@@ -1,0 +1,1 @@
+"""Measurements, fits and bench scripts of the Onset-Quad clock macro."""

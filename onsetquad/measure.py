@@ -1,0 +1,218 @@
+"""Waveform measurements: frequency, quadrature phase, THD, amplitude and wake-up time."""
+
+import math
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    """A waveform that cannot give the figure asked for."""
+
+
+def load_wrdata(path, names):
+    """Read an ngspice wrdata file (time and value column pairs) into a dict of arrays."""
+    try:
+        rows = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"{path}: {error}") from error
+    if rows.shape[1] != 2 * len(names):
+        raise MeasurementError(f"{path}: {rows.shape[1]} columns, expected {2 * len(names)} for {names}")
+    time = rows[:, 0]
+    data = {"time": check_time(time)}
+    for index, name in enumerate(names):
+        if not np.array_equal(rows[:, 2 * index], time):
+            raise MeasurementError(f"{path}: time column of {name} differs from the first")
+        data[name] = check_values(rows[:, 2 * index + 1], name)
+    return data
+
+
+def check_time(time):
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 16:
+        raise MeasurementError("too few time points")
+    if not np.all(np.isfinite(time)):
+        raise MeasurementError("time is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time does not increase")
+    return time
+
+
+def check_values(values, name="signal"):
+    values = np.asarray(values, dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError(f"{name} is not finite")
+    return values
+
+
+def crossings(time, signal, level, rising=True):
+    """Times where the signal crosses the level, interpolated linearly."""
+    time = check_time(time)
+    signal = check_values(signal)
+    if signal.shape != time.shape:
+        raise MeasurementError("time and signal differ in length")
+    above = signal > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def hysteretic_edges(time, signal, low, high):
+    """Rising edges of a logic waveform: crossings of high that follow a visit below low."""
+    time = check_time(time)
+    signal = check_values(signal)
+    rises = crossings(time, signal, high, rising=True)
+    falls = crossings(time, signal, low, rising=False)
+    edges = []
+    armed = signal[0] < low
+    events = sorted([(t, 1) for t in rises] + [(t, 0) for t in falls])
+    for moment, kind in events:
+        if kind == 0:
+            armed = True
+        elif armed:
+            edges.append(moment)
+            armed = False
+    return np.array(edges)
+
+
+def sine_edges(time, signal, cycles=None):
+    """Rising mean-crossings of a sine, over the last `cycles` periods when given."""
+    time = check_time(time)
+    signal = check_values(signal)
+    level = 0.5 * (signal.max() + signal.min())
+    edges = crossings(time, signal, level)
+    if edges.size < 3:
+        raise MeasurementError("fewer than three rising crossings")
+    if cycles is not None:
+        if edges.size < cycles + 1:
+            raise MeasurementError(f"fewer than {cycles + 1} rising crossings")
+        edges = edges[-(cycles + 1):]
+    return edges
+
+
+def frequency(time, signal, cycles=None):
+    """Mean frequency in Hz from rising crossings."""
+    edges = sine_edges(time, signal, cycles)
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def quadrature_error(edge_lists):
+    """Largest deviation from 90 degrees of the spacings ph0 -> ph1 -> ph2 -> ph3 -> ph0.
+
+    edge_lists holds four arrays of rising-edge times. Every cycle that starts with an edge of ph0
+    and contains one edge of each later phase before the next ph0 edge is measured."""
+    if len(edge_lists) != 4:
+        raise MeasurementError("four phases expected")
+    edges = [np.asarray(e, dtype=float) for e in edge_lists]
+    first = edges[0]
+    if first.size < 3:
+        raise MeasurementError("fewer than three edges of ph0")
+    worst = None
+    for start, stop in zip(first[:-1], first[1:]):
+        period = stop - start
+        moments = [start]
+        for phase in edges[1:]:
+            inside = phase[(phase > moments[-1]) & (phase < stop)]
+            if inside.size == 0:
+                raise MeasurementError("a phase has no edge in a cycle of ph0")
+            moments.append(inside[0])
+        moments.append(stop)
+        spacing = np.diff(moments) / period * 360.0
+        error = np.max(np.abs(spacing - 90.0))
+        worst = error if worst is None else max(worst, error)
+    return float(worst)
+
+
+def phase_lag(time, lead, lag, cycles=None):
+    """Phase in degrees by which `lag` follows `lead`, from rising mean-crossings."""
+    lead_edges = sine_edges(time, lead, cycles)
+    lag_edges = sine_edges(time, lag)
+    period = np.mean(np.diff(lead_edges))
+    lags = []
+    for moment in lead_edges[:-1]:
+        later = lag_edges[lag_edges >= moment]
+        if later.size:
+            lags.append((later[0] - moment) / period * 360.0)
+    if not lags:
+        raise MeasurementError("no edge of the lagging signal after the leading one")
+    return float(np.mean(lags))
+
+
+def harmonics(time, signal, fundamental, count=9, cycles=8, points=64):
+    """Amplitudes of harmonics 1..count over the last `cycles` periods, by resampling and an FFT."""
+    time = check_time(time)
+    signal = check_values(signal)
+    if fundamental <= 0 or not math.isfinite(fundamental):
+        raise MeasurementError("the fundamental must be a positive frequency")
+    span = cycles / fundamental
+    if time[-1] - time[0] < span:
+        raise MeasurementError("the record is shorter than the analysed cycles")
+    samples = cycles * points
+    grid = time[-1] - span + np.arange(samples) * span / samples
+    spectrum = np.fft.rfft(np.interp(grid, time, signal)) / samples * 2.0
+    bins = np.arange(1, count + 1) * cycles
+    if bins[-1] >= spectrum.size:
+        raise MeasurementError("too few points per cycle for the harmonics asked for")
+    return np.abs(spectrum[bins])
+
+
+def thd_percent(time, signal, fundamental, count=9, cycles=8):
+    amplitudes = harmonics(time, signal, fundamental, count, cycles)
+    if amplitudes[0] <= 0:
+        raise MeasurementError("no fundamental")
+    return float(100.0 * np.sqrt(np.sum(amplitudes[1:] ** 2)) / amplitudes[0])
+
+
+def cycle_amplitudes(time, signal):
+    """Half the peak-to-peak value of each whole cycle, with the time of its start."""
+    edges = sine_edges(time, signal)
+    starts, values = [], []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = (time >= start) & (time <= stop)
+        if np.count_nonzero(inside) < 8:
+            raise MeasurementError("fewer than eight points in a cycle")
+        starts.append(start)
+        values.append(0.5 * (signal[inside].max() - signal[inside].min()))
+    return np.array(starts), np.array(values)
+
+
+def amplitude(time, signal, cycles=10):
+    """Settled peak amplitude about the mean, from the last `cycles` whole cycles."""
+    starts, values = cycle_amplitudes(time, signal)
+    if values.size < cycles:
+        raise MeasurementError(f"fewer than {cycles} whole cycles")
+    return float(np.mean(values[-cycles:]))
+
+
+def settling_time(starts, values, settled, tolerance, origin=0.0):
+    """Time from origin after which every value stays within tolerance (a fraction) of settled."""
+    if settled <= 0:
+        raise MeasurementError("the settled value must be positive")
+    outside = np.nonzero(np.abs(values - settled) > tolerance * settled)[0]
+    if outside.size == 0:
+        return float(starts[0] - origin)
+    last = outside[-1]
+    if last + 1 >= values.size:
+        raise MeasurementError("the signal never settles within the record")
+    return float(starts[last + 1] - origin)
+
+
+def wake_figures(edges, t_release, t_good, settled_cycles=10):
+    """Wake-up figures from the rising edges of one phase.
+
+    Returns the time from release to clk_good, and the largest |f - f_settled| / f_settled over the
+    cycles that start at or after clk_good, f_settled being the mean of the last settled_cycles."""
+    edges = np.asarray(edges, dtype=float)
+    if t_good <= t_release:
+        raise MeasurementError("clk_good rises before the release")
+    if edges.size < settled_cycles + 2:
+        raise MeasurementError("too few edges to find the settled frequency")
+    periods = np.diff(edges)
+    settled = 1.0 / np.mean(periods[-settled_cycles:])
+    after = edges[:-1] >= t_good
+    if not np.any(after):
+        raise MeasurementError("no whole cycle after clk_good")
+    error = np.max(np.abs(1.0 / periods[after] - settled)) / settled
+    return t_good - t_release, float(100.0 * error), settled

@@ -1,0 +1,133 @@
+"""Figures of the whole-circuit benches, read from the records that their decks write.
+
+Run as `python3 -m onsetquad.post BENCH` in the project root after a deck has run; the record is
+BENCH.txt in $SIGNOFF_DIR. Every figure is printed as `name = value`, and any record that cannot give
+a figure stops the script with an error, so that signoff counts the run as failed."""
+
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from onsetquad import measure
+
+RELEASE = 1e-6
+TARGET_AMPLITUDE = 0.150
+OSC_COLUMNS = ["w1", "w2", "vctrl", "ph0", "ph1", "ph2", "ph3", "clk_good", "i_avdd", "i_dvdd"]
+
+
+def record(name, columns):
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise measure.MeasurementError("SIGNOFF_DIR is not set")
+    return measure.load_wrdata(pathlib.Path(folder) / f"{name}.txt", columns)
+
+
+def logic_levels():
+    dvdd = float(os.environ.get("SIGNOFF_DVDD", "1.2"))
+    return 0.3 * dvdd, 0.7 * dvdd
+
+
+def clock_good_time(data):
+    low, high = logic_levels()
+    rises = measure.crossings(data["time"], data["clk_good"], 0.5 * (low + high))
+    if rises.size == 0:
+        raise measure.MeasurementError("clk_good never rises")
+    return float(rises[0])
+
+
+def phase_edges(data, start):
+    low, high = logic_levels()
+    edges = []
+    for k in range(4):
+        found = measure.hysteretic_edges(data["time"], data[f"ph{k}"], low, high)
+        edges.append(found[found > start])
+    return edges
+
+
+def window(data, start):
+    keep = data["time"] >= start
+    return {key: value[keep] for key, value in data.items()}
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def oscillation(data, settle_from):
+    """Figures of a settled oscillation from settle_from to the end of the record."""
+    late = window(data, settle_from)
+    time = late["time"]
+    amplitudes = [measure.amplitude(time, late[w]) for w in ("w1", "w2")]
+    worst = max(amplitudes, key=lambda a: abs(a - TARGET_AMPLITUDE))
+    frequency = measure.frequency(time, late["w1"])
+    return {
+        "freq_mhz": frequency / 1e6,
+        "amp_mv": worst * 1e3,
+        "amp_w1_mv": amplitudes[0] * 1e3,
+        "amp_w2_mv": amplitudes[1] * 1e3,
+        "w2_lag_deg": measure.phase_lag(time, late["w1"], late["w2"]),
+        "vctrl_v": float(np.mean(late["vctrl"])),
+        "vctrl_ripple_mv": float(np.ptp(late["vctrl"][time >= time[-1] - 5 / frequency]) * 1e3),
+        "thd_w1_pct": measure.thd_percent(time, late["w1"], frequency),
+        "thd_w2_pct": measure.thd_percent(time, late["w2"], frequency),
+    }
+
+
+def osc():
+    data = record("osc", OSC_COLUMNS)
+    good = clock_good_time(data)
+    settle_from = max(good, data["time"][-1] - 10e-6)
+    figures = oscillation(data, settle_from)
+    figures["quad_error_deg"] = measure.quadrature_error(phase_edges(data, settle_from))
+    figures["t_good_us"] = (good - RELEASE) * 1e6
+    print_figures(figures)
+
+
+def wake():
+    data = record("wake", OSC_COLUMNS)
+    good = clock_good_time(data)
+    low, high = logic_levels()
+    edges = measure.hysteretic_edges(data["time"], data["ph0"], low, high)
+    raw = measure.crossings(data["time"], data["w1"], float(np.mean(window(data, good)["w1"])))
+    raw = raw[raw > RELEASE]
+    t_good, error, settled = measure.wake_figures(raw, RELEASE, good)
+    awake = window(data, RELEASE)
+    starts, values = measure.cycle_amplitudes(awake["time"], awake["w1"])
+    final = float(np.mean(values[-10:]))
+    at_good = values[np.searchsorted(starts, good) - 1]
+    print_figures({
+        "t_good_us": t_good * 1e6,
+        "freq_error_pct": error,
+        "f_settled_mhz": settled / 1e6,
+        "amp_settle_us": measure.settling_time(starts, values, final, 0.10, RELEASE) * 1e6,
+        "amp_min_mv": float(values.min()) * 1e3,
+        "amp_at_good_mv": float(at_good) * 1e3,
+        "amp_final_mv": final * 1e3,
+        "ph0_edges_after_good": int(np.count_nonzero(edges > good)),
+    })
+
+
+def tune():
+    figures = {}
+    for label, name in (("top", "tune_top"), ("bottom", "tune_bottom")):
+        data = record(name, ["w1", "w2", "vctrl"])
+        settle_from = data["time"][-1] - 0.4 * (data["time"][-1] - data["time"][0])
+        found = oscillation(data, settle_from)
+        figures[f"f_{label}_mhz"] = found["freq_mhz"]
+        figures[f"amp_{label}_mv"] = found["amp_mv"]
+        figures[f"vctrl_{label}_v"] = found["vctrl_v"]
+    print_figures(figures)
+
+
+BENCHES = {"osc": osc, "wake": wake, "tune": tune}
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        sys.exit(f"usage: python3 -m onsetquad.post {{{','.join(BENCHES)}}}")
+    try:
+        BENCHES[sys.argv[1]]()
+    except measure.MeasurementError as error:
+        sys.exit(f"{sys.argv[1]}: {error}")

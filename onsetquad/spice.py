@@ -1,0 +1,62 @@
+"""Running ngspice decks from a command bench, on the header and netlist that signoff gives."""
+
+import os
+import pathlib
+import re
+import subprocess
+
+from onsetquad.measure import MeasurementError
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+STEPS_LIMIT = 4000000
+
+
+class Environment:
+    """The corner's header and cells, and a run folder, as signoff hands them to a command."""
+
+    def __init__(self):
+        try:
+            self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+            self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        except KeyError as error:
+            raise MeasurementError(f"{error.args[0]} is not set; run this through signoff") from error
+        self.vdd = float(os.environ.get("SIGNOFF_VDD", "3.3"))
+        self.dvdd = float(os.environ.get("SIGNOFF_DVDD", "1.2"))
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise MeasurementError(f"{path} is missing")
+        kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+        lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {kit / name}" for name in OSDI]
+        (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+    def deck(self, bench, name, params=None, record=None):
+        """A runnable copy of benches/BENCH.sp on this corner, with some .param lines replaced and
+        its record BENCH.txt renamed to NAME.txt."""
+        text = (ROOT / "benches" / f"{bench}.sp").read_text()
+        title, _, body = text.partition("\n")
+        body = body.replace("$ROOT", str(ROOT))
+        if record:
+            body = body.replace(f"{bench}.txt", f"{name}.txt")
+        for key, value in (params or {}).items():
+            body, count = re.subn(rf"(?m)^\.param {key}=\S+", f".param {key}={value}", body)
+            if count != 1:
+                raise MeasurementError(f"{bench}: no single .param {key} to set")
+        path = self.folder / f"{name}.sp"
+        path.write_text(f"{title}\n.include {self.header}\n.include {self.netlist}\n{body}")
+        return path
+
+    def run(self, deck):
+        """Runs one deck and returns its printed `name = value` figures; any error is fatal."""
+        log = deck.with_suffix(".log")
+        with open(log, "w") as handle:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=handle,
+                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        text = log.read_text(errors="replace")
+        if result.returncode != 0 or re.search(r"(?mi)^\s*error|timestep too small|simulation interrupted", text):
+            raise MeasurementError(f"{deck.name} failed, see {log}")
+        figures = {}
+        for name, value in re.findall(r"(?m)^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", text):
+            figures[name] = float(value)
+        return figures

@@ -1,0 +1,115 @@
+"""The trim search of one corner: block benches, the fitted frequency model, and the transistors.
+
+The DAC, squarer and VDBA block benches run first. Their figures give the frequency model
+f(code) = g_m(code) a_f / (2 pi C_z), with g_m the VDBA's describing-function transconductance at
+2 MHz and the set amplitude, scaled with the square root of the squarer's tail current from code to
+code, a_f the follower's gain and C_z the capacitance at z. The model chooses the code nearest
+2.00 MHz, and the whole circuit then runs at that code and both neighbours."""
+
+import json
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from onsetquad import measure, post
+from onsetquad.spice import Environment
+
+TARGET = 2.0e6
+FIT_CODE = 115
+
+
+class FrequencyModel:
+    """f(code) from the block benches of one corner."""
+
+    def __init__(self, codes, tail_currents, gm_df, tail_at_fit, follower_gain, capacitance):
+        self.codes = np.asarray(codes, dtype=float)
+        self.tail = np.asarray(tail_currents, dtype=float)
+        self.gm_df = gm_df
+        self.tail_at_fit = tail_at_fit
+        self.follower_gain = follower_gain
+        self.capacitance = capacitance
+
+    def frequency(self, code):
+        tail = np.interp(code, self.codes, self.tail)
+        gm = self.gm_df * math.sqrt(max(tail, 0.0) / self.tail_at_fit)
+        return gm * self.follower_gain / (2 * math.pi * self.capacitance)
+
+    def best_code(self, target=TARGET):
+        return min(range(1, 255), key=lambda code: abs(self.frequency(code) - target))
+
+    def parameters(self):
+        return {"gm_df_s": self.gm_df, "tail_at_fit_a": self.tail_at_fit,
+                "follower_gain": self.follower_gain, "capacitance_f": self.capacitance}
+
+
+def read_table(path):
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise measure.MeasurementError(f"{path}: {error}") from error
+    if table.shape[0] != 256 or table.shape[1] < 3:
+        raise measure.MeasurementError(f"{path}: expected 256 rows of code, ib, itail")
+    return table
+
+
+def need(figures, *names):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise measure.MeasurementError(f"a block bench printed no {', '.join(missing)}")
+    return [figures[name] for name in names]
+
+
+def fit(environment):
+    squarer = environment.run(environment.deck("squarer", "trim_squarer"))
+    table = read_table(environment.folder / "sq_table.txt")
+    vdba = environment.run(environment.deck("vdba_gm", "trim_vdba", {"code": FIT_CODE}))
+    gm, capacitance, gain, tail = need(vdba, "gm_df_us", "cz_pf", "af_gain", "itail_ua")
+    model = FrequencyModel(table[:, 0], table[:, 2], gm * 1e-6, tail * 1e-6, gain, capacitance * 1e-12)
+    return model, squarer
+
+
+def whole_circuit(environment, code):
+    name = f"trim_code{code}"
+    environment.run(environment.deck("osc", name, {"code": code}, record=True))
+    data = measure.load_wrdata(environment.folder / f"{name}.txt", post.OSC_COLUMNS)
+    settle_from = data["time"][-1] - 10e-6
+    figures = post.oscillation(data, settle_from)
+    late = post.window(data, settle_from)
+    supply = -np.mean(late["i_avdd"]) * environment.vdd - np.mean(late["i_dvdd"]) * environment.dvdd
+    figures["power_mw"] = float(supply * 1e3)
+    return figures
+
+
+def main():
+    environment = Environment()
+    model, squarer = fit(environment)
+    code = model.best_code()
+    codes = [code - 1, code, code + 1]
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        results = dict(zip(codes, pool.map(lambda c: whole_circuit(environment, c), codes)))
+    best = min(codes, key=lambda c: abs(results[c]["freq_mhz"] - TARGET / 1e6))
+    measured = results[code]["freq_mhz"] * 1e6
+    (environment.folder / "trim_model.json").write_text(json.dumps(
+        {"parameters": model.parameters(), "code": code, "best": best,
+         "model_mhz": {c: model.frequency(c) / 1e6 for c in codes},
+         "transistors": results}, indent=1))
+    post.print_figures({
+        "code": code,
+        "best_code": best,
+        "freq_mhz": results[best]["freq_mhz"],
+        "model_mhz": model.frequency(code) / 1e6,
+        "model_error_pct": 100 * abs(model.frequency(code) - measured) / measured,
+        "thd_pct": max(results[best]["thd_w1_pct"], results[best]["thd_w2_pct"]),
+        "power_mw": results[best]["power_mw"],
+        "amp_mv": results[best]["amp_mv"],
+        "sq_k": need(squarer, "sq_k")[0],
+    })
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasurementError as error:
+        sys.exit(f"trim: {error}")

@@ -1,0 +1,122 @@
+import pathlib
+
+import numpy as np
+import pytest
+
+from onsetquad import measure
+from onsetquad.measure import MeasurementError
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+
+def load(name, names):
+    return measure.load_wrdata(CASES / name, names)
+
+
+def test_frequency_of_known_sine():
+    data = load("sine_2mhz.txt", ["w"])
+    assert measure.frequency(data["time"], data["w"]) == pytest.approx(2.0e6, rel=1e-4)
+
+
+def test_amplitude_of_known_sine():
+    data = load("sine_2mhz.txt", ["w"])
+    assert measure.amplitude(data["time"], data["w"]) == pytest.approx(0.150, rel=2e-3)
+
+
+def test_thd_of_known_distortion():
+    data = load("sine_distorted.txt", ["w"])
+    frequency = measure.frequency(data["time"], data["w"])
+    assert frequency == pytest.approx(1.5e6, rel=1e-4)
+    assert measure.thd_percent(data["time"], data["w"], frequency) == pytest.approx(1.118, abs=0.01)
+
+
+def test_thd_of_clean_sine_is_small():
+    data = load("sine_2mhz.txt", ["w"])
+    assert measure.thd_percent(data["time"], data["w"], 2.0e6) < 0.02
+
+
+def test_phase_lag_sign_and_size():
+    data = load("pair_lag72.txt", ["w1", "w2"])
+    assert measure.phase_lag(data["time"], data["w1"], data["w2"]) == pytest.approx(72.0, abs=0.2)
+    assert measure.phase_lag(data["time"], data["w2"], data["w1"]) == pytest.approx(288.0, abs=0.2)
+
+
+def phase_edges(name):
+    data = load(name, ["ph0", "ph1", "ph2", "ph3"])
+    return [measure.hysteretic_edges(data["time"], data[f"ph{k}"], 0.36, 0.84) for k in range(4)]
+
+
+def test_quadrature_worst_in_first_spacing():
+    assert measure.quadrature_error(phase_edges("phases_first_worst.txt")) == pytest.approx(3.0, abs=0.05)
+
+
+def test_quadrature_worst_in_last_spacing():
+    assert measure.quadrature_error(phase_edges("phases_last_worst.txt")) == pytest.approx(6.5, abs=0.05)
+
+
+def test_quadrature_swapped_phases_is_large():
+    edges = phase_edges("phases_first_worst.txt")
+    swapped = [edges[0], edges[3], edges[2], edges[1]]
+    with pytest.raises(MeasurementError):
+        measure.quadrature_error(swapped)
+    with pytest.raises(MeasurementError):
+        measure.quadrature_error([edges[0], edges[3], edges[1], edges[2]])
+
+
+def test_wake_figures():
+    data = load("wake_settling.txt", ["w", "good"])
+    time = data["time"]
+    t_good = measure.crossings(time, data["good"], 0.6)[0]
+    edges = measure.crossings(time, data["w"], 1.7)
+    edges = edges[edges > 1.2e-6]
+    wake, error, settled = measure.wake_figures(edges, 1e-6, t_good)
+    assert wake == pytest.approx(8e-6, abs=5e-9)
+    assert settled == pytest.approx(2.0e6, rel=1e-4)
+    # the frequency is 5% * exp(-4) above 2 MHz at 9 us, and the first whole cycle starts up to
+    # a quarter period later
+    assert 5.0 * np.exp(-4.3) < error < 5.0 * np.exp(-4.0)
+
+
+def test_settling_time_picks_last_excursion():
+    starts = np.arange(10) * 1.0
+    values = np.array([5, 1, 1, 1.5, 1, 1, 1, 1, 1, 1.0])
+    assert measure.settling_time(starts, values, 1.0, 0.1) == 4.0
+    later = np.array([1.5, 1, 1, 1, 1, 5, 1, 1, 1, 1.0])
+    assert measure.settling_time(starts, later, 1.0, 0.1) == 6.0
+
+
+def test_settling_never_reached_fails():
+    with pytest.raises(MeasurementError):
+        measure.settling_time(np.arange(3.0), np.array([1, 1, 3.0]), 1.0, 0.1)
+
+
+def test_missing_file_fails():
+    with pytest.raises(MeasurementError):
+        load("no_such_record.txt", ["w"])
+
+
+def test_garbled_file_fails():
+    with pytest.raises(MeasurementError):
+        load("garbled.txt", ["w"])
+
+
+def test_nan_fails():
+    with pytest.raises(MeasurementError):
+        load("nan.txt", ["w"])
+
+
+def test_wrong_column_count_fails():
+    with pytest.raises(MeasurementError):
+        load("pair_lag72.txt", ["w"])
+
+
+def test_flat_signal_has_no_frequency():
+    data = load("flat.txt", ["w"])
+    with pytest.raises(MeasurementError):
+        measure.frequency(data["time"], data["w"])
+
+
+def test_short_record_has_no_thd():
+    data = load("sine_2mhz.txt", ["w"])
+    with pytest.raises(MeasurementError):
+        measure.thd_percent(data["time"][:100], data["w"][:100], 2.0e6)
