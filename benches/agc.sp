@@ -7,9 +7,9 @@ Vdd avdd 0 {vdd}
 Vdd2 avdd2 0 {vdd}
 
 * pd released at 1 us, bias currents start with it
-Vpd pdi 0 dc 0 pulse({vdd} 0 1u 10n 10n 1 2)
+Vpd pdi 0 pulse({vdd} 0 1u 10n 10n 1 2)
 Rpd pdi pd 1k
-Iib 0 nb dc 10u pwl(0 0 1u 0 1.5u 10u)
+Iib 0 nb pwl(0 0 1u 0 1.5u 10u)
 xMb nb nb 0 0 sg13_hv_nmos w=8u l=4u
 xMs ib nb 0 0 sg13_hv_nmos w=8u l=4u
 
@@ -26,7 +26,7 @@ Cw_w2 w2 0 0.3p
 xdut w1 w2 vref ib vctrl pd avdd 0 agc
 
 * vctrl load, both damping blocks
-Idb 0 nd dc 5.8u pwl(0 0 1u 0 1.5u 5.8u)
+Idb 0 nd pwl(0 0 1u 0 1.5u 5.8u)
 xMdb nd nd 0 0 sg13_hv_nmos w=8u l=4u
 xMd1 ibd1 nd 0 0 sg13_hv_nmos w=4u l=4u
 xMd2 ibd2 nd 0 0 sg13_hv_nmos w=4u l=4u
@@ -49,11 +49,11 @@ set num_threads=1
 alterparam amp=0.10
 reset
 tran 5n 81u 0 5n
-meas tran ipd_na find i(vdd) at=0.5u
+meas tran ipd_raw find i(vdd) at=0.5u
 meas tran vctrl_release_v find v(vctrl) at=2u
 meas tran vctrl_100_v avg v(vctrl) from=80u to=80.5u
 meas tran ih_100 avg i(vhold) from=78u to=80u
-let ipd_na = -ipd_na * 1e9
+let ipd_na = abs(ipd_raw) * 1e9
 print ipd_na vctrl_release_v
 
 alterparam amp=0.15
@@ -90,15 +90,18 @@ print amp_set_mv iset_slope_na_per_mv
 
 * clamps from DC, pd low: no amplitude, then both w far above vref
 alter vpd dc=0
+alter iib dc=10u
+alter idb dc=5.8u
 alter vw1 dc=1.7
 alter vw2 dc=1.7
 op
 let clamp_low_v = v(vctrl)
+print clamp_low_v
 alter vw1 dc=2.15
 alter vw2 dc=2.15
 op
 let clamp_high_v = v(vctrl)
-print clamp_low_v clamp_high_v
+print clamp_high_v
 
 .endc
 

@@ -11,10 +11,11 @@ vpd srcpd 0 pwl(0 {vdd} 1u {vdd} 1.005u 0)
 rpd srcpd pd 1k
 
 * 10 uA bias sinks, modelled as the bias block's NMOS mirror
-ibref1 avdd1 nref1 10u
+vbench bench 0 {vdd}
+ibref1 bench nref1 10u
 xmref1 nref1 nref1 vss vss sg13_hv_nmos w=4u l=4u
 xmsink1 ib1 nref1 vss vss sg13_hv_nmos w=4u l=4u
-ibref2 avdd2 nref2 10u
+ibref2 bench nref2 10u
 xmref2 nref2 nref2 vss vss sg13_hv_nmos w=4u l=4u
 xmsink2 ib2 nref2 vss vss sg13_hv_nmos w=4u l=4u
 
@@ -26,7 +27,7 @@ rw wsrc w 5k
 cw w 0 0.3p
 
 * low-pass copy for inn, 500 kohm and 2 pF
-xrlp w inn vss rhigh w=0.5u l=185u
+xrlp w inn vss rhigh w=0.5u l=154u
 xclp inn vss cap_cmim w=36.5u l=36.5u
 
 xdut1 w inn out1 outb1 ib1 pd avdd1 vss comparator
@@ -56,9 +57,9 @@ let diff2 = v(hp) - v(hn)
 * delays in the settled part
 meas tran t_up when diff1=0 rise=1 td=12u
 meas tran t_out_rise when v(out1)=$&half rise=1 td=12u
-meas tran t_down when diff1=0 fall=1 td=12u
-meas tran t_out_fall when v(out1)=$&half fall=1 td=12u
-meas tran t_outb_rise when v(outb1)=$&half rise=1 td=12u
+meas tran t_down when diff1=0 fall=1 td=$&t_up
+meas tran t_out_fall when v(out1)=$&half fall=1 td=$&t_down
+meas tran t_outb_rise when v(outb1)=$&half rise=1 td=$&t_down
 let cmp_delay_rise_ns = (t_out_rise - t_up) * 1e9
 let cmp_delay_fall_ns = (t_out_fall - t_down) * 1e9
 let cmp_delay_outb_ns = (t_outb_rise - t_down) * 1e9
@@ -66,8 +67,8 @@ let cmp_skew_ns = abs(cmp_delay_rise_ns - cmp_delay_fall_ns)
 print cmp_delay_rise_ns cmp_delay_fall_ns cmp_delay_outb_ns cmp_skew_ns
 
 * hysteresis
-meas tran t_trip_up when v(out2)=$&half rise=1
-meas tran t_trip_down when v(out2)=$&half fall=1
+meas tran t_trip_up when v(out2)=$&half rise=1 td=2u
+meas tran t_trip_down when v(out2)=$&half fall=1 td=2u
 meas tran v_trip_up find diff2 at=t_trip_up
 meas tran v_trip_down find diff2 at=t_trip_down
 let cmp_hyst_mv = (v_trip_up - v_trip_down) * 1e3

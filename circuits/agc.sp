@@ -40,12 +40,12 @@ xMqo vctrl q avdd avdd sg13_hv_pmos w=2u l=4u
 
 * amplitude reference
 * Sets the amplitude where the quarter-scale x - y equals this current.
-xMref vctrl ib avdd avdd sg13_hv_pmos w=3.6u l=4u
+xMref vctrl ib avdd avdd sg13_hv_pmos w=3.41u l=4u
 
 * integrator with zero and ripple pole
 xRz vctrl k vss rhigh w=0.5u l=210u                     ; about 620 kohm, zero near a quarter of the crossover
-xCa ka vss cap_cmim w=47u l=47u                         ; Ca/(Ca+Cb) sets the release preset
-xCb k vss cap_cmim w=64u l=64u
+xCa ka vss cap_cmim w=53u l=53u                         ; Ca/(Ca+Cb) sets the release preset
+xCb k vss cap_cmim w=59u l=59u
 xCp vctrl vss cap_cmim w=20u l=20u                      ; ripple pole near four times the crossover
 
 * Ca is charged to avdd and Cb emptied in power-down. At release they are joined,
@@ -58,14 +58,14 @@ xSjp ka pd k avdd sg13_hv_pmos w=4u l=0.5u
 * high clamp, most damping
 xMch_s ah ib avdd avdd sg13_hv_pmos w=2.4u l=4u         ; 0.5 uA
 xMhd gh gh ah ah sg13_hv_pmos w=8u l=4u                 ; Vov about 0.15 V
-xRh gh vss vss rhigh w=0.5u l=340u
+xRh gh vss vss rhigh w=0.5u l=400u
 xMch vss gh vctrl vctrl sg13_hv_pmos w=16u l=4u         ; twice the reference, holds up to 1 uA at the edge
 
 * low clamp, most negative damping
 xMcl_s gl ib avdd avdd sg13_hv_pmos w=2.4u l=4u         ; 0.5 uA
 xMld gl gl bl vss sg13_hv_nmos w=4u l=4u
-xMlp vss vss bl bl sg13_hv_pmos w=8u l=4u
-xMcl avdd gl vctrl vss sg13_hv_nmos w=8u l=4u           ; twice the reference
+xMlp vss vss bl bl sg13_hv_pmos w=32u l=4u
+xMcl avdd gl vctrl vss sg13_hv_nmos w=16u l=4u          ; four times the reference
 
 * power-down
 xSib ib pdb avdd avdd sg13_hv_pmos w=1u l=0.5u

@@ -1,7 +1,7 @@
 * resonator reference vref and constant bias sinks
 .subckt bias ia_gate iref_rep vref ibc_i ibc_q ibagc pd avdd vss
 
-* power-down inverter
+* power-down inverter, minimum size because it only drives switch gates
 xinvp pdb pd avdd avdd sg13_hv_pmos w=2u l=0.5u
 xinvn pdb pd vss vss sg13_hv_nmos w=1u l=0.5u
 
@@ -18,18 +18,20 @@ xflo vss vss lo lo sg13_hv_pmos w=12u l=1u
 * The divider is split 168u over 202u because the mirror output limits first at code 255.
 * Its 1.2 uA is small against the replica currents above code 115.
 xsw top pd iref_rep avdd sg13_hv_pmos w=2u l=0.5u
+* The series switch opens the divider in power-down, when iref_rep is pulled to avdd and vref to vss.
 xrup top vref vss rhigh w=0.5u l=168u
 xrdn vref lo vss rhigh w=0.5u l=202u
 xcref vref vss cap_cmim w=26u l=26u
+* About 1 pF against 330k keeps the pair gate kick off vref and settles within 2 us of release.
 
-* constant sinks from I_A, 10 uA each
+* constant sinks from I_A, 10 uA each, the PMOS matching the squarer input device
 xpia nd ia_gate avdd avdd sg13_hv_pmos w=40u l=10u ng=4
 xnd nd nd vss vss sg13_hv_nmos w=10u l=5u
 xnci ibc_i nd vss vss sg13_hv_nmos w=10u l=5u
 xncq ibc_q nd vss vss sg13_hv_nmos w=10u l=5u
 xnca ibagc nd vss vss sg13_hv_nmos w=10u l=5u
 
-* power-down pulls
+* power-down pulls, small because they carry no current
 xpur iref_rep pdb avdd avdd sg13_hv_pmos w=2u l=0.5u
 xpdv vref pd vss vss sg13_hv_nmos w=2u l=0.5u
 xpdn nd pd vss vss sg13_hv_nmos w=2u l=0.5u

@@ -1,4 +1,4 @@
-* comparator: PMOS pair with an Allstot hysteresis load and two matched output stages
+* comparator: resistor-loaded preamplifier, Allstot hysteresis stage, matched output stages
 
 .subckt comparator inp inn out outb ib pd avdd vss
 
@@ -8,36 +8,39 @@ xmpdinv_n pdb pd vss vss sg13_hv_nmos w=0.5u l=0.5u
 
 * bias input, 10 uA sunk at ib
 * The diode closes through a pass device so that in pd the gate can go to avdd while the pin goes to vss.
-xmbias ib bp avdd avdd sg13_hv_pmos w=13u l=2u ng=2     ; Vov about 0.25 V at 10 uA, same unit as the tail
+xmbias ib bp avdd avdd sg13_hv_pmos w=26u l=2u ng=4     ; four 6.5u fingers, each tail below takes two
 xmpass ib pd bp avdd sg13_hv_pmos w=1u l=0.5u
 xmbias_off bp pdb avdd avdd sg13_hv_pmos w=1u l=0.5u
 xmpin_off ib pd vss vss sg13_hv_nmos w=1u l=0.5u
 
-* tail, 10 uA
-xmtail tail bp avdd avdd sg13_hv_pmos w=13u l=2u ng=2
+* preamplifier, 5 uA tail
+xmtail1 tail1 bp avdd avdd sg13_hv_pmos w=13u l=2u ng=2
+xm1 pa inp tail1 tail1 sg13_hv_pmos w=40u l=2u ng=4    ; large area for offset, Vov about 0.1 V
+xm2 pb inn tail1 tail1 sg13_hv_pmos w=40u l=2u ng=4
+xr1 pa vss vss rhigh w=0.5u l=111u                     ; 360 kohm, gain about 18, output near 0.9 V
+xr2 pb vss vss rhigh w=0.5u l=111u
 
-* input pair in its own n-well
-xm1 a inp tail tail sg13_hv_pmos w=40u l=2u ng=4       ; large area for offset, Vov about 0.14 V
-xm2 b inn tail tail sg13_hv_pmos w=40u l=2u ng=4
-
-* hysteresis load
-* The cross-coupled devices are 0.975 of the diodes, which sets the trip points near +-1.7 mV.
-xm3a a a vss vss sg13_hv_nmos w=4u l=6u                ; Vov about 0.28 V at balance
-xm3b b b vss vss sg13_hv_nmos w=4u l=6u
-xm5a a b vss vss sg13_hv_nmos w=3.9u l=6u
-xm5b b a vss vss sg13_hv_nmos w=3.9u l=6u
+* hysteresis stage, 5 uA tail
+* The cross-coupled devices are 1.3 times the diodes, which latches and gives about 30 mV of hysteresis here.
+xmtail2 tail2 bp avdd avdd sg13_hv_pmos w=13u l=2u ng=2
+xm3 a pb tail2 tail2 sg13_hv_pmos w=4u l=1u
+xm4 b pa tail2 tail2 sg13_hv_pmos w=4u l=1u
+xm5a a a vss vss sg13_hv_nmos w=1u l=2u
+xm5b b b vss vss sg13_hv_nmos w=1u l=2u
+xm6a a b vss vss sg13_hv_nmos w=1.3u l=2u
+xm6b b a vss vss sg13_hv_nmos w=1.3u l=2u
 
 * output stage for out, x falls when inp rises
-xm7 px a vss vss sg13_hv_nmos w=1.2u l=6u              ; 0.3 of the diode, about 3 uA when switched
-xm9 px px avdd avdd sg13_hv_pmos w=2u l=1u
-xm10 x px avdd avdd sg13_hv_pmos w=2u l=1u
-xm8 x b vss vss sg13_hv_nmos w=1.2u l=6u
+xm7 px a vss vss sg13_hv_nmos w=0.5u l=2u              ; half the diode, about 2.5 uA when switched
+xm9 px px avdd avdd sg13_hv_pmos w=1u l=1u
+xm10 x px avdd avdd sg13_hv_pmos w=1u l=1u
+xm8 x b vss vss sg13_hv_nmos w=0.5u l=2u
 
 * matched output stage for outb
-xm7b py b vss vss sg13_hv_nmos w=1.2u l=6u
-xm9b py py avdd avdd sg13_hv_pmos w=2u l=1u
-xm10b y py avdd avdd sg13_hv_pmos w=2u l=1u
-xm8b y a vss vss sg13_hv_nmos w=1.2u l=6u
+xm7b py b vss vss sg13_hv_nmos w=0.5u l=2u
+xm9b py py avdd avdd sg13_hv_pmos w=1u l=1u
+xm10b y py avdd avdd sg13_hv_pmos w=1u l=1u
+xm8b y a vss vss sg13_hv_nmos w=0.5u l=2u
 
 * output inverters
 xminv_p out x avdd avdd sg13_hv_pmos w=2u l=0.5u
@@ -46,7 +49,8 @@ xminvb_p outb y avdd avdd sg13_hv_pmos w=2u l=0.5u
 xminvb_n outb y vss vss sg13_hv_nmos w=1u l=0.5u
 
 * power-down clamps, outputs low
-xmoff_tail tail pd vss vss sg13_hv_nmos w=0.5u l=0.5u
+xmoff_t1 tail1 pd vss vss sg13_hv_nmos w=0.5u l=0.5u
+xmoff_t2 tail2 pd vss vss sg13_hv_nmos w=0.5u l=0.5u
 xmoff_a a pd vss vss sg13_hv_nmos w=0.5u l=0.5u
 xmoff_b b pd vss vss sg13_hv_nmos w=0.5u l=0.5u
 xmoff_px px pdb avdd avdd sg13_hv_pmos w=0.5u l=0.5u
@@ -55,8 +59,10 @@ xmoff_x x pdb avdd avdd sg13_hv_pmos w=0.5u l=0.5u
 xmoff_y y pdb avdd avdd sg13_hv_pmos w=0.5u l=0.5u
 
 * wire estimates
-cw_a a vss 5f
-cw_b b vss 5f
+cw_pa pa vss 5f
+cw_pb pb vss 5f
+cw_a a vss 3f
+cw_b b vss 3f
 cw_x x vss 3f
 cw_y y vss 3f
 cw_out out vss 5f

@@ -1,14 +1,15 @@
 * 8-bit binary-weighted PMOS current DAC
 .subckt dac iref b0 b1 b2 b3 b4 b5 b6 b7 ib pd avdd vss
 
-* power-down inverter
+* power-down inverter, minimum size because it only drives switch gates
 xinvp pdb pd avdd avdd sg13_hv_pmos w=2u l=0.5u
 xinvn pdb pd vss vss sg13_hv_nmos w=1u l=0.5u
 
 * reference input, 108 units carry 5 uA
-* The unit finger is 0.5u/30u: 0.47 V of overdrive at 47 nA and 15 um2 of gate keep the unit sigma near 1%.
+* The 0.5u/30u unit finger runs at 0.47 V of overdrive, and its 15 um2 of gate keeps the unit sigma near 1%.
 xref g g avdd avdd sg13_hv_pmos w=54u l=30u ng=108
 xpass g pd iref avdd sg13_hv_pmos w=4u l=0.5u
+* The pass device is a PMOS because g sits only 1.1 V below avdd.
 
 * bit sources, 2^k unit fingers each
 xs0 d0 g avdd avdd sg13_hv_pmos w=0.5u l=30u ng=1
@@ -20,7 +21,7 @@ xs5 d5 g avdd avdd sg13_hv_pmos w=16u l=30u ng=32
 xs6 d6 g avdd avdd sg13_hv_pmos w=32u l=30u ng=64
 xs7 d7 g avdd avdd sg13_hv_pmos w=64u l=30u ng=128
 
-* bit switches
+* bit switches, sized to drop under 20 mV at each bit current
 * An unselected source sits in triode at zero current, so it adds nothing to ib.
 xw0 d0 b0 ib vss sg13_hv_nmos w=1u l=0.5u
 xw1 d1 b1 ib vss sg13_hv_nmos w=1u l=0.5u
@@ -31,7 +32,7 @@ xw5 d5 b5 ib vss sg13_hv_nmos w=2u l=0.5u
 xw6 d6 b6 ib vss sg13_hv_nmos w=2u l=0.5u
 xw7 d7 b7 ib vss sg13_hv_nmos w=4u l=0.5u
 
-* power-down pulls
+* power-down pulls, small because they carry no current
 xpug g pdb avdd avdd sg13_hv_pmos w=2u l=0.5u
 xpdi iref pd vss vss sg13_hv_nmos w=2u l=0.5u
 

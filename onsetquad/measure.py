@@ -101,8 +101,9 @@ def frequency(time, signal, cycles=None):
 def quadrature_error(edge_lists):
     """Largest deviation from 90 degrees of the spacings ph0 -> ph1 -> ph2 -> ph3 -> ph0.
 
-    edge_lists holds four arrays of rising-edge times. Every cycle that starts with an edge of ph0
-    and contains one edge of each later phase before the next ph0 edge is measured."""
+    edge_lists holds four arrays of rising-edge times. In every cycle of ph0 the first edge of each
+    other phase gives its position, and each spacing is taken modulo 360 degrees, so phases in the
+    wrong order give a large error rather than none."""
     if len(edge_lists) != 4:
         raise MeasurementError("four phases expected")
     edges = [np.asarray(e, dtype=float) for e in edge_lists]
@@ -112,17 +113,17 @@ def quadrature_error(edge_lists):
     worst = None
     for start, stop in zip(first[:-1], first[1:]):
         period = stop - start
-        moments = [start]
+        positions = [0.0]
         for phase in edges[1:]:
-            inside = phase[(phase > moments[-1]) & (phase < stop)]
+            inside = phase[(phase >= start) & (phase < stop)]
             if inside.size == 0:
                 raise MeasurementError("a phase has no edge in a cycle of ph0")
-            moments.append(inside[0])
-        moments.append(stop)
-        spacing = np.diff(moments) / period * 360.0
-        error = np.max(np.abs(spacing - 90.0))
+            positions.append((inside[0] - start) / period * 360.0)
+        positions.append(360.0)
+        spacing = np.mod(np.diff(positions), 360.0)
+        error = float(np.max(np.abs(spacing - 90.0)))
         worst = error if worst is None else max(worst, error)
-    return float(worst)
+    return worst
 
 
 def phase_lag(time, lead, lag, cycles=None):

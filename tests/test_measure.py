@@ -57,10 +57,14 @@ def test_quadrature_worst_in_last_spacing():
 def test_quadrature_swapped_phases_is_large():
     edges = phase_edges("phases_first_worst.txt")
     swapped = [edges[0], edges[3], edges[2], edges[1]]
+    assert measure.quadrature_error(swapped) == pytest.approx(180.0, abs=3.5)
+    assert measure.quadrature_error([edges[0], edges[3], edges[1], edges[2]]) > 90.0
+
+
+def test_quadrature_missing_phase_fails():
+    edges = phase_edges("phases_first_worst.txt")
     with pytest.raises(MeasurementError):
-        measure.quadrature_error(swapped)
-    with pytest.raises(MeasurementError):
-        measure.quadrature_error([edges[0], edges[3], edges[1], edges[2]])
+        measure.quadrature_error([edges[0], edges[1], edges[2], np.array([])])
 
 
 def test_wake_figures():

@@ -1,0 +1,90 @@
+Design review
+=============
+
+The plan was reviewed before any design work by readers who had no part in it, working concrete
+cases through it by hand. Each finding below names what fixed the plan and the bench or test of this
+project that shows the fix. Where that bench is part of later work, the row says so, and the row
+stays in the pending list of the sign-off until the bench exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - R1
+     - With I_A = 10 uA, a 23 uA tail needs I_B beyond the squarer's cut-off at 2 I_A, so the frequency
+       stops rising above code 151 and f(255) stays below 2.7 MHz.
+     - breaks tune_top and monotonic
+     - I_B at code 255 at most 1.2 I_A, with a copy gain of about 8 into each tail.
+     - ``squarer`` block bench (codes 0 to 255: sq_err_max_pct, loop_min_ua) and the ``tune`` bench
+       at typical.
+   * - R2
+     - The model misses the pair's compression at 150 mV, so the best neighbour lands at 1.973 MHz at
+       the slow corner.
+     - breaks freq_trimmed
+     - Fit g_m as a describing function at 2 MHz and the set amplitude, with the follower's gain and
+       phase; the fit's own error at most 0.7%.
+     - ``vdba_gm`` block bench (gm_df_us against gm_ss_us) and the ``trim`` command, which prints
+       model_error_pct at every corner.
+   * - R3
+     - With vctrl held at a rail in power-down, the AGC winds up and the amplitude settles only after
+       20 to 42 us.
+     - breaks agc_settling and wake_frequency
+     - Clamp the integrator's output to the damping range and preset vctrl at the clamp edge.
+     - ``wake`` bench (amp_settle_us, amp_min_mv, amp_at_good_mv) and the ``agc`` block bench
+       (clamp_low_v, clamp_high_v).
+   * - R4
+     - clk_good after 24 edges comes while the amplitude and so the frequency still move.
+     - breaks wake_frequency
+     - Count 32 edges.
+     - ``wake`` bench (freq_error_pct) and the ``seq_cosim`` bench.
+   * - R5
+     - A fixed damping bias has too little authority at code 255, where the follower lags five times
+       more, so the amplitude grows until the stack clips.
+     - breaks the circuit at code 255
+     - Bias the damping and the followers from squarer copies.
+     - ``tune`` bench (amp_top_mv, vctrl_top_v, and the same at code 48).
+   * - R6
+     - The VDBA stack has no headroom window at code 255 with ordinary overdrives.
+     - breaks tune_top
+     - Tail 0.12 V, mirror 0.15 V and follower 0.2 V of overdrive at the 2 MHz code, and vref from a
+       replica fed by a squarer copy.
+     - ``headroom`` block bench (margin115_mv, margin255_mv).
+   * - R7
+     - The quadrature budget left out the mirror load's offset, a systematic offset and vref's
+       impedance, about 4.1 degrees at mean plus 3 sigma.
+     - breaks quadrature_mismatch
+     - Each comparator compares its w against a low-pass copy of the same w, which removes the
+       VDBA's part.
+     - ``osc`` bench (quad_error_deg) with its 20 mismatch samples (later work) and the ``dc`` bench
+       (w1 - vref and w2 - vref).
+   * - R8
+     - One full-wave rectifier leaves a 2f ripple on vctrl and 0.4 to 0.8% HD3.
+     - erodes the THD stretch row
+     - Sum matched rectifiers of w1 and w2, and a ripple pole near four times the crossover.
+     - ``agc`` block bench (ripple_mv), ``osc`` (vctrl_ripple_mv) and ``trim`` (thd_pct).
+   * - R9
+     - Tying the pins to avdd in power-down puts the chip's sink across the supply.
+     - breaks pd_current for some sinks
+     - Pull each input mirror's gate to avdd and tie the pin to vss.
+     - ``pd`` bench, with the sink as a switched-off transistor and as a 5 Mohm shunt.
+   * - R10
+     - At low codes the squarer's output is a small difference of large currents, so a 1% copy error
+       moves f(48) by tens of percent.
+     - erodes tune_bottom
+     - Form I_O1 - I_A at unit ratio with matched drain voltages before any gain.
+     - ``squarer`` block bench (sq_err48_pct, sq_err115_pct).
+   * - S1
+     - Tuning to 4 MHz is given up away from the typical corner. At the slow corner the headroom window
+       may close at code 255, and at the fast corner f(255) may fall under 4 MHz, while the tune rows
+       are judged only at typical and the model's VDBA is fitted at one code.
+     - hides a missed requirement
+     - Not fixed yet. The tuning range is a requirement at every corner, so the project adds its own
+       rows for f(255) and f(48) on transistors at the slow and fast corners, and the model's VDBA is
+       to be fitted at several codes up to 255.
+     - ``tune`` bench at every corner, printing f_top_mhz and f_bottom_mhz; the project rows and the
+       fit at several codes stand in the pending list.
