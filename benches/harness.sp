@@ -2,7 +2,7 @@
 * The chip's bias block is modelled as NMOS mirrors whose references start at release, so the pins
 * see a switched-off transistor during power-down and a real output impedance afterwards.
 .subckt harness avdd_src dvdd_src ph0 ph1 ph2 ph3 clk_good pd
-+ params: code=115 release=1u shunt=1t
++ params: code=115 release=1u shunt=1t awake=0
 
 * supplies with their source resistance
 rs_avdd avdd_src avdd 1
@@ -11,17 +11,20 @@ cdec_avdd avdd 0 20p
 cdec_dvdd dvdd 0 5p
 
 * chip bias block: I_A and the DAC reference
-iref_a 0 nref_a pwl(0 0 {release} 0 {release+100n} 10u)
+* awake=1 starts the run released, for operating points.
+iref_a 0 nref_a pwl(0 {awake*10u} {release} {awake*10u} {release+100n} 10u)
 xmref_a nref_a nref_a 0 0 sg13_hv_nmos w=4u l=4u
 xmout_a ia nref_a 0 0 sg13_hv_nmos w=4u l=4u
-iref_r 0 nref_r pwl(0 0 {release} 0 {release+100n} 5u)
+iref_r 0 nref_r pwl(0 {awake*5u} {release} {awake*5u} {release+100n} 5u)
 xmref_r nref_r nref_r 0 0 sg13_hv_nmos w=4u l=4u
 xmout_r iref nref_r 0 0 sg13_hv_nmos w=4u l=4u
 rshunt_a ia 0 {shunt}
 rshunt_r iref 0 {shunt}
 
 * power-down and trim drivers, 1 kohm and 1 ns edges
-vpd pd_src 0 pwl(0 {dvdd} {release} {dvdd} {release+1n} 0)
+* pd rises 2 ns into the run, as from the chip's power-on reset. The RTL in d_cosim
+* resets on that edge, because a level already high at time zero gives it no event.
+vpd pd_src 0 pwl(0 0 2n {dvdd*(1-awake)} {release} {dvdd*(1-awake)} {release+1n} 0)
 rpd pd_src pd 1k
 vt0 t0s 0 {dvdd*(floor(code/1)-2*floor(code/2))}
 vt1 t1s 0 {dvdd*(floor(code/2)-2*floor(code/4))}

@@ -17,8 +17,8 @@ rraw1 src1 ph_raw1 1k
 rraw2 src2 ph_raw2 1k
 rraw3 src3 ph_raw3 1k
 
-* power-down released at 1 us
-vpd srcpd 0 pwl(0 {dvdd} 1u {dvdd} 1.002u 0)
+* power-down raised at 2 ns, as from a power-on reset, and released at 1 us
+vpd srcpd 0 pwl(0 0 2n {dvdd} 1u {dvdd} 1.002u 0)
 rpd srcpd pd 1k
 
 * input pins of standard cells and an output load of a few gates

@@ -1,4 +1,18 @@
-# Sequencer: Icarus image for d_cosim, synthesis to sg13g2_stdcell and its SPICE netlist
+# Onset-Quad build: the sequencer for the whole-circuit benches, and the tests
+
+.PHONY: all test signoff osc
+all: sequencer
+
+test:
+	python3 -m pytest -q tests
+
+osc: all
+	signoff sim signoff/onset_quad.toml osc --corner tt
+
+signoff: all
+	signoff run signoff/onset_quad.toml
+
+# sequencer: Icarus image for d_cosim, synthesis to sg13g2_stdcell and its SPICE netlist
 
 STDCELL_DIR ?= $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 STDCELL_LIB ?= $(STDCELL_DIR)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
