@@ -9,7 +9,7 @@ Vdd2 avdd2 0 {vdd}
 * pd released at 1 us, bias currents start with it
 Vpd pdi 0 pulse({vdd} 0 1u 10n 10n 1 2)
 Rpd pdi pd 1k
-Iib 0 nb pwl(0 0 1u 0 1.5u 10u)
+Iib 0 nb pwl(0 0 1u 0 1.5u 2.5u)
 xMb nb nb 0 0 sg13_hv_nmos w=8u l=4u
 xMs ib nb 0 0 sg13_hv_nmos w=8u l=4u
 
@@ -26,7 +26,7 @@ Cw_w2 w2 0 0.3p
 xdut w1 w2 vref ib vctrl pd avdd 0 agc
 
 * vctrl load, both damping blocks
-Idb 0 nd pwl(0 0 1u 0 1.5u 5.8u)
+Idb 0 nd pwl(0 0 1u 0 1.5u 12.8u)
 xMdb nd nd 0 0 sg13_hv_nmos w=8u l=4u
 xMd1 ibd1 nd 0 0 sg13_hv_nmos w=4u l=4u
 xMd2 ibd2 nd 0 0 sg13_hv_nmos w=4u l=4u
@@ -36,7 +36,7 @@ xdi w1 vref vctrl z1 ibd1 pd avdd2 0 damp
 xdq w2 vref vctrl z2 ibd2 pd avdd2 0 damp
 
 * second agc with vctrl held at the damping zero, for the set point
-Ih 0 nh 10u
+Ih 0 nh 2.5u
 xMhb nh nh 0 0 sg13_hv_nmos w=8u l=4u
 xMhs ibh nh 0 0 sg13_hv_nmos w=8u l=4u
 Vhold vh 0 1.07
@@ -90,8 +90,8 @@ print amp_set_mv iset_slope_na_per_mv
 
 * clamps from DC, pd low: no amplitude, then both w far above vref
 alter vpd dc=0
-alter iib dc=10u
-alter idb dc=5.8u
+alter iib dc=2.5u
+alter idb dc=12.8u
 alter vw1 dc=1.7
 alter vw2 dc=1.7
 op

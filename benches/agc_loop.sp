@@ -11,7 +11,7 @@ Vr vri 0 1.7
 Rr vri vref 1k
 
 * G_v from one damping block
-Iibd 0 nbd 2.9u
+Iibd 0 nbd 6.4u
 xMbd nbd nbd 0 0 sg13_hv_nmos w=4u l=4u
 xMsd ibd nbd 0 0 sg13_hv_nmos w=4u l=4u
 Vwd wdi 0 1.71
@@ -21,7 +21,7 @@ Vzd zd 0 0.7
 xdamp wd vref vcd zd ibd 0 avdd 0 damp
 
 * K_det from an agc with vctrl held
-Iibk 0 nbk 10u
+Iibk 0 nbk 2.5u
 xMbk nbk nbk 0 0 sg13_hv_nmos w=8u l=4u
 xMsk ibk nbk 0 0 sg13_hv_nmos w=8u l=4u
 Vw1 w1i 0 sin(1.7 {amp} 2meg 0 0 0)
@@ -32,7 +32,7 @@ Vhold vh 0 1.07
 xkdet w1 w2 vref ibk vh 0 avdd 0 agc
 
 * loop, opened at vt
-Iib 0 nb 10u
+Iib 0 nb 2.5u
 xMb nb nb 0 0 sg13_hv_nmos w=8u l=4u
 xMs ib nb 0 0 sg13_hv_nmos w=8u l=4u
 Vq qi 0 1.7

@@ -10,12 +10,12 @@ vvss vss 0 0
 vpd srcpd 0 pwl(0 {vdd} 1u {vdd} 1.005u 0)
 rpd srcpd pd 1k
 
-* 10 uA bias sinks, modelled as the bias block's NMOS mirror
+* 2.5 uA bias sinks, modelled as the bias block's NMOS mirror
 vbench bench 0 {vdd}
-ibref1 bench nref1 10u
+ibref1 bench nref1 2.5u
 xmref1 nref1 nref1 vss vss sg13_hv_nmos w=4u l=4u
 xmsink1 ib1 nref1 vss vss sg13_hv_nmos w=4u l=4u
-ibref2 bench nref2 10u
+ibref2 bench nref2 2.5u
 xmref2 nref2 nref2 vss vss sg13_hv_nmos w=4u l=4u
 xmsink2 ib2 nref2 vss vss sg13_hv_nmos w=4u l=4u
 

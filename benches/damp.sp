@@ -4,8 +4,8 @@ Vdd avdd 0 {vdd}
 Vpd pdi 0 0
 Rpd pdi pd 1k
 
-* squarer copy of about 2.9 uA, sunk by an NMOS mirror
-Iib 0 nb 2.9u
+* squarer copy of about 6.4 uA, sunk by an NMOS mirror
+Iib 0 nb 6.4u
 xMb nb nb 0 0 sg13_hv_nmos w=4u l=4u
 xMs ib nb 0 0 sg13_hv_nmos w=4u l=4u
 

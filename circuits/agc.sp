@@ -7,8 +7,8 @@ xMpdp pdb pd avdd avdd sg13_hv_pmos w=1u l=0.5u         ; logic only, no static 
 xMpdn pdb pd vss vss sg13_hv_nmos w=0.5u l=0.5u
 
 * bias input and detector tails
-xMib ib ib avdd avdd sg13_hv_pmos w=48u l=4u            ; receives ibagc, Vov about 0.25 V
-xMt1 cs1 ib avdd avdd sg13_hv_pmos w=6u l=4u            ; eighth of ib for each unbalanced pair
+xMib ib ib avdd avdd sg13_hv_pmos w=12u l=4u            ; receives ibagc of 2.5 uA, Vov about 0.25 V
+xMt1 cs1 ib avdd avdd sg13_hv_pmos w=6u l=4u            ; half of ib for each unbalanced pair
 xMt2 cs2 ib avdd avdd sg13_hv_pmos w=6u l=4u
 xMt3 cs3 ib avdd avdd sg13_hv_pmos w=6u l=4u
 xMt4 cs4 ib avdd avdd sg13_hv_pmos w=6u l=4u
@@ -17,16 +17,16 @@ xMt4 cs4 ib avdd avdd sg13_hv_pmos w=6u l=4u
 * Each cell is two pairs with 6:1 width ratios in opposite senses. Their crossed
 * outputs give x - y as an even function of (w - vref), close to a square law
 * at 150 mV, so the sum of the quadrature cells has almost no ripple.
-xM1a x w1 cs1 cs1 sg13_hv_pmos w=24u l=4u               ; 6 units
-xM1b y vref cs1 cs1 sg13_hv_pmos w=4u l=4u              ; 1 unit, Vov sets the curvature
-xM1c y w1 cs2 cs2 sg13_hv_pmos w=4u l=4u
-xM1d x vref cs2 cs2 sg13_hv_pmos w=24u l=4u
+xM1a x w1 cs1 cs1 sg13_hv_pmos w=12u l=2u               ; 6 units, kept small because w carries their gates
+xM1b y vref cs1 cs1 sg13_hv_pmos w=2u l=2u              ; 1 unit, Vov sets the curvature
+xM1c y w1 cs2 cs2 sg13_hv_pmos w=2u l=2u
+xM1d x vref cs2 cs2 sg13_hv_pmos w=12u l=2u
 
 * detector for w2
-xM2a x w2 cs3 cs3 sg13_hv_pmos w=24u l=4u
-xM2b y vref cs3 cs3 sg13_hv_pmos w=4u l=4u
-xM2c y w2 cs4 cs4 sg13_hv_pmos w=4u l=4u
-xM2d x vref cs4 cs4 sg13_hv_pmos w=24u l=4u
+xM2a x w2 cs3 cs3 sg13_hv_pmos w=12u l=2u
+xM2b y vref cs3 cs3 sg13_hv_pmos w=2u l=2u
+xM2c y w2 cs4 cs4 sg13_hv_pmos w=2u l=2u
+xM2d x vref cs4 cs4 sg13_hv_pmos w=12u l=2u
 
 * detector loads
 xMxd x x vss vss sg13_hv_nmos w=8u l=4u                 ; about 4 uA, Vov about 0.2 V
@@ -44,12 +44,12 @@ xMref vctrl ib avdd avdd sg13_hv_pmos w=3.41u l=4u
 
 * integrator with zero and ripple pole
 xRz vctrl k vss rhigh w=0.5u l=210u                     ; about 620 kohm, zero near a quarter of the crossover
-xCa ka vss cap_cmim w=53u l=53u                         ; Ca/(Ca+Cb) sets the release preset
-xCb k vss cap_cmim w=59u l=59u
+xCa ka vss cap_cmim w=50.3u l=50.3u                     ; Ca over all three caps sets the release preset, 1.25 V at 3.3 V
+xCb k vss cap_cmim w=61.3u l=61.3u
 xCp vctrl vss cap_cmim w=20u l=20u                      ; ripple pole near four times the crossover
 
 * Ca is charged to avdd and Cb emptied in power-down. At release they are joined,
-* so the shared charge lands vctrl near the high clamp without any static current.
+* so the shared charge lands vctrl a little on the damping side of its settled level, with no static current.
 xSka ka pdb avdd avdd sg13_hv_pmos w=1u l=0.5u
 xSk k pd vss vss sg13_hv_nmos w=1u l=0.5u
 xSjn ka pdb k vss sg13_hv_nmos w=4u l=0.5u

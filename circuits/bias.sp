@@ -21,11 +21,11 @@ xsw top pd iref_rep avdd sg13_hv_pmos w=2u l=0.5u
 * The series switch opens the divider in power-down, when iref_rep is pulled to avdd and vref to vss.
 xrup top vref vss rhigh w=0.5u l=168u
 xrdn vref lo vss rhigh w=0.5u l=202u
-xcref vref vss cap_cmim w=26u l=26u
-* About 1 pF against 330k keeps the pair gate kick off vref and settles within 2 us of release.
+xcref vref vss cap_cmim w=18u l=18u
+* About 0.5 pF against 250k, and the two filtered copies in the top level, settle within 1 us of release.
 
-* constant sinks from I_A, 10 uA each, the PMOS matching the squarer input device
-xpia nd ia_gate avdd avdd sg13_hv_pmos w=40u l=10u ng=4
+* constant sinks, a quarter of I_A each, the PMOS one finger of the squarer input device
+xpia nd ia_gate avdd avdd sg13_hv_pmos w=10u l=10u
 xnd nd nd vss vss sg13_hv_nmos w=10u l=5u
 xnci ibc_i nd vss vss sg13_hv_nmos w=10u l=5u
 xncq ibc_q nd vss vss sg13_hv_nmos w=10u l=5u

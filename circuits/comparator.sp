@@ -6,9 +6,9 @@
 xmpdinv_p pdb pd avdd avdd sg13_hv_pmos w=1u l=0.5u
 xmpdinv_n pdb pd vss vss sg13_hv_nmos w=0.5u l=0.5u
 
-* bias input, 10 uA sunk at ib
+* bias input, 2.5 uA sunk at ib
 * The diode closes through a pass device so that in pd the gate can go to avdd while the pin goes to vss.
-xmbias ib bp avdd avdd sg13_hv_pmos w=26u l=2u ng=4     ; four 6.5u fingers, each tail below takes two
+xmbias ib bp avdd avdd sg13_hv_pmos w=6.5u l=2u         ; one finger, each tail below takes two
 xmpass ib pd bp avdd sg13_hv_pmos w=1u l=0.5u
 xmbias_off bp pdb avdd avdd sg13_hv_pmos w=1u l=0.5u
 xmpin_off ib pd vss vss sg13_hv_nmos w=1u l=0.5u

@@ -19,8 +19,15 @@ xsq ib ia itail_i itail_q ibf_i ibf_q idamp_i idamp_q iref_rep ia_gate pd_a avdd
 xbias ia_gate iref_rep vref ibc_i ibc_q ibagc pd_a avdd vss bias
 
 * resonator
-xvi vref w2 z1 w1 itail_i ibf_i pd_a avdd vss vdba
-xvq w1 vref z2 w2 itail_q ibf_q pd_a avdd vss vdba
+* Each pair's reference gate has its own filtered copy of vref. The pair's common source moves with
+* half the signal and its gate capacitance kicks that back, and on a shared node the kick of one
+* integrator reaches the other as negative damping.
+xrvi vref vref_i vss rhigh w=0.5u l=40u b=0
+xcvi vref_i vss cap_cmim w=28u l=28u
+xrvq vref vref_q vss rhigh w=0.5u l=40u b=0
+xcvq vref_q vss cap_cmim w=28u l=28u
+xvi vref_i w2 z1 w1 itail_i ibf_i pd_a avdd vss vdba
+xvq w1 vref_q z2 w2 itail_q ibf_q pd_a avdd vss vdba
 
 * amplitude loop
 xdi w1 vref vctrl z1 idamp_i pd_a avdd vss damp

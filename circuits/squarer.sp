@@ -41,14 +41,15 @@ xnoc s vc so1 vss sg13_hv_nmos w=80u l=8u ng=8
 xno so1 sr vss vss sg13_hv_nmos w=80u l=8u ng=8
 
 * difference and output copies, unit 2u/8u
-* Node s carries I3 + I4 - 2 I_A = I_B^2 / (2 I_A). The tails take 16 units (k = 8) and each I_SQ copy takes 2.
+* Node s carries I3 + I4 - 2 I_A = I_B^2 / (2 I_A). The tail and follower copies take 4 units, which the
+* VDBA mirrors 1:4 to k = 8, so that the mirror inputs burn a quarter of the tail current. Each I_SQ copy takes 2.
 xnout s s vss vss sg13_hv_nmos w=2u l=8u
-xoti itail_i s vss vss sg13_hv_nmos w=32u l=8u ng=16
-xotq itail_q s vss vss sg13_hv_nmos w=32u l=8u ng=16
-xofi ibf_i s vss vss sg13_hv_nmos w=32u l=8u ng=16
-xofq ibf_q s vss vss sg13_hv_nmos w=32u l=8u ng=16
-xodi idamp_i s vss vss sg13_hv_nmos w=4u l=8u ng=2
-xodq idamp_q s vss vss sg13_hv_nmos w=4u l=8u ng=2
+xoti itail_i s vss vss sg13_hv_nmos w=8u l=8u ng=4
+xotq itail_q s vss vss sg13_hv_nmos w=8u l=8u ng=4
+xofi ibf_i s vss vss sg13_hv_nmos w=8u l=8u ng=4
+xofq ibf_q s vss vss sg13_hv_nmos w=8u l=8u ng=4
+xodi idamp_i s vss vss sg13_hv_nmos w=8u l=8u ng=4
+xodq idamp_q s vss vss sg13_hv_nmos w=8u l=8u ng=4
 xorp iref_rep s vss vss sg13_hv_nmos w=4u l=8u ng=2
 
 * power-down pulls, small because they carry no current

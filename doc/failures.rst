@@ -1,0 +1,55 @@
+Design failures
+===============
+
+Each failure below was met while bringing the whole circuit up at the typical corner. The run that
+showed it is named with its bench; all of them are schematic runs.
+
+Sequencer never reset in the whole-circuit benches
+--------------------------------------------------
+
+In the first ``osc`` run clk_good never rose and the four phases came out as unknown levels
+(half of dvdd). The benches held pd high from time zero. Icarus starts its processes after d_cosim
+has handed over the first input values, so the asynchronous reset saw no rising edge of pd and the
+counter and the clock-gate latches stayed unknown. The ``seq_cosim`` bench had hidden this, because
+its ph_raw0 happened to move at time zero.
+
+Fix: the benches raise pd 2 ns into the run, as the chip's power-on reset does, so that the RTL sees
+the edge. The RTL is unchanged, because the standard-cell flip-flops reset on the level.
+
+Amplitude ran away to 570 mV
+----------------------------
+
+With the first cut, the ``osc`` run settled at 570 mV peak and 1.37 MHz with vctrl near its damping
+clamp. Runs with vctrl forced from outside showed that even full damping could not stop the growth.
+The loop's excess phase was larger than the plan's figure for three reasons. The follower's pole
+carried the whole w load (the AGC detector's large input devices, the comparator and the wire), the
+mirror load of the pair had a 54 MHz pole, and the pairs' gate capacitance kicked the signal on
+their common-source nodes back into vref, which both integrators shared.
+
+Fix: the follower went to 144u/1u at 0.12 V of overdrive, the mirror load to 20u/2u, and the AGC
+detector's input devices to a quarter of their area. Each pair's reference gate now has its own
+filtered copy of vref. The damping pair and its bias were doubled, which gives about 16 uS of
+authority either way. With an ideally stiff vref, full damping then stopped the oscillation, and the
+AGC settled at 150 mV with vctrl near 1.17 V.
+
+Active power above 1.5 mW
+-------------------------
+
+The first whole-circuit run drew 452 uA from avdd and 22 uA from dvdd (1.52 mW). The tail and
+follower copies of the squarer were mirrored 1:1 into the VDBAs, so each mirror input burnt as much
+as its output, and the constant bias sinks for the comparators and the AGC ran at 10 uA each.
+
+Fix: the squarer's tail and follower copies run at a quarter and the VDBA mirrors multiply by 4, and
+the constant sinks run at 2.5 uA with the comparator and AGC input mirrors scaled to match. The next
+run drew 378 uA from avdd (1.28 mW with dvdd).
+
+Amplitude collapsed after release
+---------------------------------
+
+With the stronger damping, the vctrl preset at the damping clamp gave a decay of about 1.5 per
+microsecond. The amplitude fell to a few mV within 3 us, and the AGC then took 20 us to wind vctrl
+back, because at zero amplitude its output current is only about 130 nA into 10 pF. vref also took
+about 5 us to settle, because the divider's 250 kohm drove 1 pF and the two filtered copies.
+
+Fix: the preset capacitor ratio now lands vctrl at 1.25 V at 3.3 V, a little on the damping side
+of its settled level, and the vref capacitors were made smaller.
