@@ -1,15 +1,18 @@
 # Onset-Quad build: the sequencer for the whole-circuit benches, and the tests
 
-.PHONY: all test signoff osc
+.PHONY: all deps test signoff osc
 all: sequencer
 
-test:
+deps:
+	python3 -m pip install -q -r requirements.txt
+
+test: deps
 	python3 -m pytest -q tests
 
-osc: all
-	signoff sim signoff/onset_quad.toml osc --corner tt
+osc: all deps
+	signoff sim signoff/onset_quad.toml osc --corner tt --samples 0
 
-signoff: all
+signoff: all deps
 	signoff run signoff/onset_quad.toml
 
 # sequencer: Icarus image for d_cosim, synthesis to sg13g2_stdcell and its SPICE netlist

@@ -9,13 +9,13 @@ vavdd_sh avdd_sh 0 {vdd}
 vdvdd_sh dvdd_sh 0 {dvdd}
 xsh avdd_sh dvdd_sh q0 q1 q2 q3 qg pd_sh harness code=115 release=1 shunt=5meg
 .option method=gear reltol=1e-4
-.meas tran i_off_avdd avg i(vavdd_off) from=5u to=10u
-.meas tran i_off_dvdd avg i(vdvdd_off) from=5u to=10u
-.meas tran i_sh_avdd avg i(vavdd_sh) from=5u to=10u
-.meas tran i_sh_dvdd avg i(vdvdd_sh) from=5u to=10u
 .control
 set num_threads=1
 tran 10n 10u 0 10n
+meas tran i_off_avdd avg i(vavdd_off) from=5u to=10u
+meas tran i_off_dvdd avg i(vdvdd_off) from=5u to=10u
+meas tran i_sh_avdd avg i(vavdd_sh) from=5u to=10u
+meas tran i_sh_dvdd avg i(vdvdd_sh) from=5u to=10u
 let i_off = -(i_off_avdd + i_off_dvdd)*1e6
 let i_shunt = -(i_sh_avdd + i_sh_dvdd)*1e6
 let i_total = i_off

@@ -36,13 +36,13 @@ xlci ibc_i ibc_i avdd avdd sg13_hv_pmos w=20u l=2u
 xlcq ibc_q ibc_q avdd avdd sg13_hv_pmos w=20u l=2u
 xlca ibagc ibagc avdd avdd sg13_hv_pmos w=20u l=2u
 
-* differential drive around vref, 1k source impedance
+* single-ended drive as in the loop: p on its filtered copy of vref, n moved by the signal
+* The describing function is taken against the drive, so the pair's kick onto p counts as it does in the loop.
 vsig sig 0 dc 0 sin(0 1 {fsig})
-epa pa 0 vref 0 1
-ep psrc pa sig 0 0.075
+xrp vref p 0 rhigh w=0.5u l=40u b=0
+xcp p 0 cap_cmim w=28u l=28u
 ena na2 0 vref 0 1
-en nsrc na2 sig 0 -0.075
-rp psrc p 1k
+en nsrc na2 sig 0 -0.15
 rn nsrc n 1k
 
 * device under test, z held by a source
@@ -54,8 +54,8 @@ xload w vref zl wl itail_q ibf_q pd avdd 0 vdba
 vzl zl 0 dc 1.0
 * wire estimate on w
 cww w 0 0.3p
-* gate estimate for the damping, AGC and comparator inputs
-cwg w 0 0.1p
+* gate estimate for the damping, AGC and comparator inputs and the low-pass resistor
+cwg w 0 0.3p
 
 .control
 set num_threads=1
@@ -86,7 +86,7 @@ tran 1n 6u 4u 1n
 linearize
 let npts = length(time) - 1
 let tt = time[0,npts - 1]
-let vd = v(p)[0,npts - 1] - v(n)[0,npts - 1]
+let vd = v(vref)[0,npts - 1] - v(n)[0,npts - 1]
 let iz = -i(vz)[0,npts - 1]
 let sn = sin(2 * pi * 2e6 * tt)
 let cs = cos(2 * pi * 2e6 * tt)
@@ -99,13 +99,12 @@ setplot $store
 echo "gm_df_us = $gmdf"
 
 * small signal, 10 mV peak
-alter ep gain = 0.005
-alter en gain = -0.005
+alter en gain = -0.01
 tran 1n 6u 4u 1n
 linearize
 let npts = length(time) - 1
 let tt = time[0,npts - 1]
-let vd = v(p)[0,npts - 1] - v(n)[0,npts - 1]
+let vd = v(vref)[0,npts - 1] - v(n)[0,npts - 1]
 let iz = -i(vz)[0,npts - 1]
 let sn = sin(2 * pi * 2e6 * tt)
 let cs = cos(2 * pi * 2e6 * tt)
@@ -118,7 +117,6 @@ setplot $store
 echo "gm_ss_us = $gmss"
 
 * capacitance at z and follower response, inputs at DC
-alter ep gain = 0
 alter en gain = 0
 alter vz ac = 1
 ac lin 1 2meg 2meg

@@ -43,9 +43,9 @@ xMqo vctrl q avdd avdd sg13_hv_pmos w=2u l=4u
 xMref vctrl ib avdd avdd sg13_hv_pmos w=3.41u l=4u
 
 * integrator with zero and ripple pole
-xRz vctrl k vss rhigh w=0.5u l=210u                     ; about 620 kohm, zero near a quarter of the crossover
-xCa ka vss cap_cmim w=50.3u l=50.3u                     ; Ca over all three caps sets the release preset, 1.25 V at 3.3 V
-xCb k vss cap_cmim w=61.3u l=61.3u
+xRz vctrl k vss rhigh w=0.5u l=210u                     ; about 620 kohm, zero near half the crossover
+xCa ka vss cap_cmim w=30.5u l=30.5u                     ; Ca over all three caps sets the release preset, 1.15 V at 3.3 V
+xCb k vss cap_cmim w=36.7u l=36.7u                      ; 3.4 pF with Ca, small enough to slew 30 mV/us at zero amplitude
 xCp vctrl vss cap_cmim w=20u l=20u                      ; ripple pole near four times the crossover
 
 * Ca is charged to avdd and Cb emptied in power-down. At release they are joined,
@@ -58,7 +58,7 @@ xSjp ka pd k avdd sg13_hv_pmos w=4u l=0.5u
 * high clamp, most damping
 xMch_s ah ib avdd avdd sg13_hv_pmos w=2.4u l=4u         ; 0.5 uA
 xMhd gh gh ah ah sg13_hv_pmos w=8u l=4u                 ; Vov about 0.15 V
-xRh gh vss vss rhigh w=0.5u l=400u
+xRh gh vss vss rhigh w=0.5u l=400u                    ; clamp near 1.43 V, far enough that its subthreshold current stays out of the loop
 xMch vss gh vctrl vctrl sg13_hv_pmos w=16u l=4u         ; twice the reference, holds up to 1 uA at the edge
 
 * low clamp, most negative damping

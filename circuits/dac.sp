@@ -32,6 +32,15 @@ xw5 d5 b5 ib vss sg13_hv_nmos w=2u l=0.5u
 xw6 d6 b6 ib vss sg13_hv_nmos w=2u l=0.5u
 xw7 d7 b7 ib vss sg13_hv_nmos w=4u l=0.5u
 
+* release preset of g
+* The unit gates put about 10 pF on g, which iref alone would take 2.5 us to pull down to its level.
+* A cap emptied in power-down is joined to g at release, and the shared charge lands g a little below
+* its level, from where the diode settles it fast. It stays joined, with no static current either way.
+xcpre pre vss cap_cmim w=63u l=63u
+xspre pre pd vss vss sg13_hv_nmos w=1u l=0.5u
+xsjn g pdb pre vss sg13_hv_nmos w=2u l=0.5u
+xsjp g pd pre avdd sg13_hv_pmos w=2u l=0.5u
+
 * power-down pulls, small because they carry no current
 xpug g pdb avdd avdd sg13_hv_pmos w=2u l=0.5u
 xpdi iref pd vss vss sg13_hv_nmos w=2u l=0.5u

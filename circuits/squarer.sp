@@ -63,6 +63,15 @@ xpds s pd vss vss sg13_hv_nmos w=2u l=0.5u
 xpdsr sr pd vss vss sg13_hv_nmos w=2u l=0.5u
 xpdvc vc pd vss vss sg13_hv_nmos w=2u l=0.5u
 
+* release preset of vc
+* The cascode gates put about 4 pF on vc, which its 2.5 uA would take 2 us to charge. A cap filled to
+* avdd in power-down is joined to vc at release and lands it a little above its level, from where
+* the diode settles it fast. No static current flows either way.
+xcpre pre vss cap_cmim w=36.5u l=36.5u
+xspre pre pdb avdd avdd sg13_hv_pmos w=1u l=0.5u
+xsjn vc pdb pre vss sg13_hv_nmos w=2u l=0.5u
+xsjp vc pd pre avdd sg13_hv_pmos w=2u l=0.5u
+
 * wire estimates
 cw_x x vss 20f
 cw_s s vss 30f

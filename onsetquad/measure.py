@@ -77,11 +77,13 @@ def hysteretic_edges(time, signal, low, high):
     return np.array(edges)
 
 
-def sine_edges(time, signal, cycles=None):
-    """Rising mean-crossings of a sine, over the last `cycles` periods when given."""
+def sine_edges(time, signal, cycles=None, level=None):
+    """Rising crossings of a sine through level (by default the middle of its range), over the last
+    `cycles` periods when given."""
     time = check_time(time)
     signal = check_values(signal)
-    level = 0.5 * (signal.max() + signal.min())
+    if level is None:
+        level = 0.5 * (signal.max() + signal.min())
     edges = crossings(time, signal, level)
     if edges.size < 3:
         raise MeasurementError("fewer than three rising crossings")
@@ -166,9 +168,10 @@ def thd_percent(time, signal, fundamental, count=9, cycles=8):
     return float(100.0 * np.sqrt(np.sum(amplitudes[1:] ** 2)) / amplitudes[0])
 
 
-def cycle_amplitudes(time, signal):
-    """Half the peak-to-peak value of each whole cycle, with the time of its start."""
-    edges = sine_edges(time, signal)
+def cycle_amplitudes(time, signal, level=None):
+    """Half the peak-to-peak value of each whole cycle, with the time of its start. Cycles are cut
+    at rising crossings of level, which a record with a start-up excursion must give."""
+    edges = sine_edges(time, signal, level=level)
     starts, values = [], []
     for start, stop in zip(edges[:-1], edges[1:]):
         inside = (time >= start) & (time <= stop)

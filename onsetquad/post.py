@@ -91,11 +91,12 @@ def wake():
     good = clock_good_time(data)
     low, high = logic_levels()
     edges = measure.hysteretic_edges(data["time"], data["ph0"], low, high)
-    raw = measure.crossings(data["time"], data["w1"], float(np.mean(window(data, good)["w1"])))
+    middle = float(np.mean(window(data, good)["w1"]))
+    raw = measure.crossings(data["time"], data["w1"], middle)
     raw = raw[raw > RELEASE]
     t_good, error, settled = measure.wake_figures(raw, RELEASE, good)
     awake = window(data, RELEASE)
-    starts, values = measure.cycle_amplitudes(awake["time"], awake["w1"])
+    starts, values = measure.cycle_amplitudes(awake["time"], awake["w1"], middle)
     final = float(np.mean(values[-10:]))
     at_good = values[np.searchsorted(starts, good) - 1]
     print_figures({
@@ -110,19 +111,15 @@ def wake():
     })
 
 
-def tune():
-    figures = {}
-    for label, name in (("top", "tune_top"), ("bottom", "tune_bottom")):
-        data = record(name, ["w1", "w2", "vctrl"])
-        settle_from = data["time"][-1] - 0.4 * (data["time"][-1] - data["time"][0])
-        found = oscillation(data, settle_from)
-        figures[f"f_{label}_mhz"] = found["freq_mhz"]
-        figures[f"amp_{label}_mv"] = found["amp_mv"]
-        figures[f"vctrl_{label}_v"] = found["vctrl_v"]
-    print_figures(figures)
+def need(figures, *names):
+    """The named figures of a run, which must all have been printed."""
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise measure.MeasurementError(f"the run printed no {', '.join(missing)}")
+    return [figures[name] for name in names]
 
 
-BENCHES = {"osc": osc, "wake": wake, "tune": tune}
+BENCHES = {"osc": osc, "wake": wake}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

@@ -46,27 +46,20 @@ class FrequencyModel:
 
 def read_table(path):
     try:
-        table = np.loadtxt(path, ndmin=2)
+        table = np.loadtxt(path, ndmin=2, skiprows=1)
     except (OSError, ValueError) as error:
         raise measure.MeasurementError(f"{path}: {error}") from error
     if table.shape[0] != 256 or table.shape[1] < 3:
-        raise measure.MeasurementError(f"{path}: expected 256 rows of code, ib, itail")
+        raise measure.MeasurementError(f"{path}: expected 256 rows of code, ib and itail in uA")
     return table
-
-
-def need(figures, *names):
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise measure.MeasurementError(f"a block bench printed no {', '.join(missing)}")
-    return [figures[name] for name in names]
 
 
 def fit(environment):
     squarer = environment.run(environment.deck("squarer", "trim_squarer"))
     table = read_table(environment.folder / "sq_table.txt")
     vdba = environment.run(environment.deck("vdba_gm", "trim_vdba", {"code": FIT_CODE}))
-    gm, capacitance, gain, tail = need(vdba, "gm_df_us", "cz_pf", "af_gain", "itail_ua")
-    model = FrequencyModel(table[:, 0], table[:, 2], gm * 1e-6, tail * 1e-6, gain, capacitance * 1e-12)
+    gm, capacitance, gain, tail = post.need(vdba, "gm_df_us", "cz_pf", "af_gain", "itail_ua")
+    model = FrequencyModel(table[:, 0], table[:, 2] * 1e-6, gm * 1e-6, tail * 1e-6, gain, capacitance * 1e-12)
     return model, squarer
 
 
@@ -104,7 +97,7 @@ def main():
         "thd_pct": max(results[best]["thd_w1_pct"], results[best]["thd_w2_pct"]),
         "power_mw": results[best]["power_mw"],
         "amp_mv": results[best]["amp_mv"],
-        "sq_k": need(squarer, "sq_k")[0],
+        "sq_k": post.need(squarer, "sq_k")[0],
     })
 
 

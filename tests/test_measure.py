@@ -81,6 +81,15 @@ def test_wake_figures():
     assert 5.0 * np.exp(-4.3) < error < 5.0 * np.exp(-4.0)
 
 
+def test_cycle_amplitudes_about_a_given_level():
+    data = load("wake_settling.txt", ["w", "good"])
+    awake = data["time"] > 1e-6
+    starts, values = measure.cycle_amplitudes(data["time"][awake], data["w"][awake], 1.7)
+    assert values[-1] == pytest.approx(0.15, rel=0.01)
+    assert values[0] == pytest.approx(0.15 * (1 + 3.0 * np.exp(-0.25)), rel=0.1)
+    assert np.all(np.diff(starts) > 0.45e-6)
+
+
 def test_settling_time_picks_last_excursion():
     starts = np.arange(10) * 1.0
     values = np.array([5, 1, 1, 1.5, 1, 1, 1, 1, 1, 1.0])

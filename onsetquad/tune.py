@@ -1,0 +1,42 @@
+"""The tuning range of one corner: the whole circuit at codes 255 and 48, in two parallel runs."""
+
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+from onsetquad import measure, post
+from onsetquad.spice import Environment
+
+CODES = {"top": 255, "bottom": 48}
+SETTLED = 10e-6
+
+
+def run_code(environment, label):
+    name = f"tune_{label}"
+    figures = environment.run(environment.deck("tune", name, {"code": CODES[label]}, record=True))
+    data = measure.load_wrdata(environment.folder / f"{name}.txt", ["w1", "w2", "vctrl"])
+    found = post.oscillation(data, data["time"][-1] - SETTLED)
+    headroom, clamps = post.need(figures, "headroom_mv", "clamp_distance_mv")
+    return {
+        f"f_{label}_mhz": found["freq_mhz"],
+        f"amp_{label}_mv": found["amp_mv"],
+        f"vctrl_{label}_v": found["vctrl_v"],
+        f"clamp_distance_{label}_mv": clamps,
+        f"headroom_{label}_mv": headroom,
+    }
+
+
+def main():
+    environment = Environment()
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results = list(pool.map(lambda label: run_code(environment, label), CODES))
+    figures = {}
+    for result in results:
+        figures.update(result)
+    post.print_figures(figures)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasurementError as error:
+        sys.exit(f"tune: {error}")
