@@ -4,6 +4,10 @@
 * Icarus runs one d_cosim instance in a process, so the two codes are two runs.
 .include $ROOT/circuits/sequencer_cosim.sp
 .param code=255
+* run length: the AGC settles faster at high codes, and a code-255 microsecond costs twice the steps
+.param tstop=40u
+.csparam tstop={tstop}
+.csparam tlate={tstop-10u}
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 xtop avdd dvdd ph0 ph1 ph2 ph3 clk_good pd harness code={code} release=1u
@@ -30,11 +34,11 @@ end
 foreach dev xvi.xld xvi.xlz xvq.xld xvq.xlz
   save @n.xtop.xdut.{$dev}.nsg13_hv_nmos[vds] @n.xtop.xdut.{$dev}.nsg13_hv_nmos[vdss]
 end
-tran 2n 40u 0 2n
+tran 2n $&tstop 0 2n
 wrdata tune.txt v(xtop.xdut.w1) v(xtop.xdut.w2) v(xtop.xdut.vctrl)
 
 * over the last 10 us, once the amplitude has settled
-let late = time ge 30u
+let late = time ge tlate
 let margin = 10
 foreach dev xvi.xtail xvi.xmp xvi.xmn xvq.xtail xvq.xmp xvq.xmn
   let edge = minimum((@n.xtop.xdut.{$dev}.nsg13_hv_pmos[vds] - @n.xtop.xdut.{$dev}.nsg13_hv_pmos[vdss]) * late + 10 * (1 - late))
@@ -52,9 +56,9 @@ let margin_mv = margin * 1e3
 echo "headroom_mv = $&margin_mv"
 
 * vctrl's distance to the nearer clamp
-meas tran clamp_low_v avg v(clamp_lo) from=30u to=40u
-meas tran clamp_high_v avg v(clamp_hi) from=30u to=40u
-meas tran vctrl_settled avg v(xtop.xdut.vctrl) from=30u to=40u
+meas tran clamp_low_v avg v(clamp_lo) from=$&tlate to=$&tstop
+meas tran clamp_high_v avg v(clamp_hi) from=$&tlate to=$&tstop
+meas tran vctrl_settled avg v(xtop.xdut.vctrl) from=$&tlate to=$&tstop
 let below = vctrl_settled - clamp_low_v
 let above = clamp_high_v - vctrl_settled
 let distance = below

@@ -22,9 +22,11 @@ xMq2c y vctrl n2 n2 sg13_hv_pmos w=6u l=2u
 xMq2r x vcref n2 n2 sg13_hv_pmos w=6u l=2u
 
 * steering reference
-xMvc vcref ib avdd avdd sg13_hv_pmos w=6u l=4u          ; eighth of ib, the same current as before the pair was doubled
-xRvc vcref vcs vss rhigh w=0.5u l=100u                  ; lifts vcref to the middle of the AGC clamp window
-xMvd vss vss vcs vcs sg13_hv_pmos w=3u l=2u             ; same density as the quad, so vcref tracks its Vth
+* A third of avdd from a divider, so the damping's zero stays in the middle of the AGC's clamp window
+* at every code. An IR drop on a copy of ib moved it from 0.73 V at code 48 to 2.3 V at code 255.
+xSvt vt pd avdd avdd sg13_hv_pmos w=2u l=0.5u            ; opens the divider in power-down
+xRvt vt vcref vss rhigh w=0.5u l=800u                    ; about 2.2 Mohm, 1 uA at 3.3 V
+xRvb vcref vss vss rhigh w=0.5u l=400u                   ; same strip, so the ratio holds over corners
 
 * x is sunk from z
 xMxd x x vss vss sg13_hv_nmos w=3u l=2u                ; Vgs near 0.75 V, close to z, to match Vds
@@ -53,10 +55,10 @@ xSn1 n1 pd vss vss sg13_hv_nmos w=0.5u l=0.5u
 xSn2 n2 pd vss vss sg13_hv_nmos w=0.5u l=0.5u
 xSx x pd vss vss sg13_hv_nmos w=0.5u l=0.5u
 xSy y pd vss vss sg13_hv_nmos w=0.5u l=0.5u
-xSvc vcref pd vss vss sg13_hv_nmos w=0.5u l=0.5u
 
 * wire estimates
 Cw_cs cs vss 5f
 Cw_z z vss 5f
+Cw_vcref vcref vss 5f
 
 .ends damp

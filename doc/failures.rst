@@ -53,3 +53,45 @@ about 5 us to settle, because the divider's 250 kohm drove 1 pF and the two filt
 
 Fix: the preset capacitor ratio now lands vctrl at 1.25 V at 3.3 V, a little on the damping side
 of its settled level, and the vref capacitors were made smaller.
+
+AGC clamp leaked into the amplitude loop
+----------------------------------------
+
+With the clamp divider's upper resistor at 290u the high clamp sat at about 1.3 V, inside the range
+that vctrl crosses while it settles. The clamp device then conducted a part of the AGC current all
+the time, the loop gain fell, and the ``wake`` run settled at 220 mV peak instead of 150 mV.
+
+Fix: the resistor went back to 400u, which puts the clamp at about 1.43 V, and ``tune`` now prints
+the distance of vctrl from the nearer clamp at codes 255 and 48, so that a clamp that comes close
+shows as a figure.
+
+Slow start of the DAC and squarer after release
+-----------------------------------------------
+
+After pd fell, the DAC's gate node and the squarer's control node charged from zero through
+microamperes, so the tail currents, and with them the frequency, took several microseconds to
+arrive. The oscillation grew at the wrong rate while the AGC was already settling, and the sequencer
+counted edges of a clock that was still far from its frequency.
+
+Fix: each of the two nodes has a preset capacitor, held at the node's settled level in power-down
+(emptied for the DAC gate, charged to avdd for the squarer's control) and joined to the node by a
+transmission gate at release, so that the charge shared lands the node near its working level.
+
+The tuning bench could not run two codes in one simulation
+----------------------------------------------------------
+
+The first ``tune`` deck held two copies of the whole circuit, one at code 255 and one at code 48,
+each with its sequencer in d_cosim. Icarus runs once in an ngspice process, so the second instance
+stopped the run with "VVP simulation has already run".
+
+Fix: ``tune`` is a command that runs the one-copy deck at each code in its own ngspice process, in
+parallel.
+
+Trim chose its code from currents a million times too small
+-----------------------------------------------------------
+
+The trim command read the squarer bench's table, which holds currents in microamperes, as amperes.
+The fit of the frequency equation then put the nominal code far outside the DAC's range.
+
+Fix: the table is read with its unit, and the fit's parameters go to trim_model.json in the run
+folder beside the model's frequency at each code run, so that such a scale shows at once.

@@ -7,14 +7,16 @@ from onsetquad import measure, post
 from onsetquad.spice import Environment
 
 CODES = {"top": 255, "bottom": 48}
-SETTLED = 10e-6
+STOP = {"top": "30u", "bottom": "40u"}
+# the settled window holds at least ten cycles at each code
+SETTLED = {"top": 10e-6, "bottom": 20e-6}
 
 
 def run_code(environment, label):
     name = f"tune_{label}"
-    figures = environment.run(environment.deck("tune", name, {"code": CODES[label]}, record=True))
+    figures = environment.run(environment.deck("tune", name, {"code": CODES[label], "tstop": STOP[label]}, record=True))
     data = measure.load_wrdata(environment.folder / f"{name}.txt", ["w1", "w2", "vctrl"])
-    found = post.oscillation(data, data["time"][-1] - SETTLED)
+    found = post.oscillation(data, data["time"][-1] - SETTLED[label])
     headroom, clamps = post.need(figures, "headroom_mv", "clamp_distance_mv")
     return {
         f"f_{label}_mhz": found["freq_mhz"],
