@@ -25,9 +25,11 @@ SEQUENCER_PORTS = ph_raw0 ph_raw1 ph_raw2 ph_raw3 pd ph0 ph1 ph2 ph3 clk_good
 .PHONY: sequencer
 sequencer: build/rtl/sequencer.vvp build/rtl/sequencer_cells.v build/rtl/sequencer_cells.sp
 
+# d_cosim runs the control alone: it can't take back an event of a step that ngspice rejects,
+# so the gating ANDs, which switch on every edge, are XSPICE gates in circuits/sequencer_cosim.sp.
 build/rtl/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -s sequencer_control -o $@ $<
 
 # Constants go to tie cells so that the SPICE netlist has no bare rails on cell inputs.
 build/rtl/sequencer_cells.v build/rtl/sequencer_cells.json &: rtl/sequencer.sv

@@ -47,13 +47,16 @@ stays in the pending list of the sign-off until the bench exists.
        more, so the amplitude grows until the stack clips.
      - breaks the circuit at code 255
      - Bias the damping and the followers from squarer copies.
-     - ``tune`` bench (amp_top_mv, vctrl_top_v, and the same at code 48).
+     - ``tune`` bench (amp_top_mv, vctrl_top_v and clamp_distance_top_mv, the distance of vctrl from
+       the nearer AGC clamp, and the same at code 48).
    * - R6
      - The VDBA stack has no headroom window at code 255 with ordinary overdrives.
      - breaks tune_top
      - Tail 0.12 V, mirror 0.15 V and follower 0.2 V of overdrive at the 2 MHz code, and vref from a
        replica fed by a squarer copy.
-     - ``headroom`` block bench (margin115_mv, margin255_mv).
+     - ``headroom`` block bench (margin115_mv, margin255_mv) and the ``tune`` bench (headroom_top_mv,
+       the smallest Vds - Vdsat of the tail, pair and mirror devices of both VDBAs over the settled
+       cycles at code 255, and headroom_bottom_mv at code 48).
    * - R7
      - The quadrature budget left out the mirror load's offset, a systematic offset and vref's
        impedance, about 4.1 degrees at mean plus 3 sigma.

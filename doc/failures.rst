@@ -95,3 +95,52 @@ The fit of the frequency equation then put the nominal code far outside the DAC'
 
 Fix: the table is read with its unit, and the fit's parameters go to trim_model.json in the run
 folder beside the model's frequency at each code run, so that such a scale shows at once.
+
+The damping's zero moved with the code
+--------------------------------------
+
+The first ``tune`` run at code 48 decayed to nothing with vctrl on its low clamp, and the run at
+code 255 grew until the stack clipped and took more than 20 minutes. The steering reference vcref of
+each damping block was an IR drop on a copy of its bias, so it followed the code squared: an
+operating point gave 0.73 V at code 48, 1.09 V at code 115 and 2.33 V at code 255, while the AGC's
+clamp window stays at 0.79 to 1.40 V. At code 48 even the low clamp gave positive damping, and at
+code 255 even the high clamp gave negative damping.
+
+Fix: vcref is a third of avdd, from a divider of two rhigh strips that a PMOS switch opens in
+power-down (1 uA). The same operating point now gives 1.099 V at all three codes, and the ``tune``
+run settles at 147 mV and vctrl 1.136 V at code 48 (0.66 MHz) and at 152 mV and vctrl 1.128 V at
+code 255 (4.31 MHz).
+
+Phases lost whole pulses under mismatch
+---------------------------------------
+
+In the first full sign-off run, 16 of the 20 mismatch samples of ``osc`` stopped with "a phase has
+no edge in a cycle of ph0". A rerun of sample 1 that saved the raw phases showed ph_raw1 switching
+at 22.12 us while ph1 stayed low for that whole cycle. d_cosim cannot take back what it has passed to
+Icarus in a time step that ngspice then rejects: the retried step hands Icarus the same input value,
+Icarus sees no change, and the output event of the rejected step is gone. The gating ANDs are
+combinational on every raw edge, so each rejected step near an edge could drop a pulse; which steps
+ngspice rejects depends on the sample.
+
+Fix: the RTL is split into sequencer_control (the counter and the gate latches, whose outputs change
+once per wake-up) and the top sequencer, which adds the four ANDs. Icarus runs sequencer_control, and
+the ANDs are XSPICE gates beside it, which take part in the rollback. The synthesised netlist is the
+whole sequencer as before. The same sample then gave every pulse.
+
+Slow corner: no operating point
+-------------------------------
+
+At the slow corner the whole-circuit runs stopped at time zero with "Transient op failed, timestep
+too small". At time zero pd is low (it rises at 2 ns, so that the RTL sees a reset edge) while the
+reference currents are still off, so many nodes are held only by junctions. The simulation options
+now add 1 Tohm from every node to ground (rshunt), which made the operating point converge; 1 Tohm
+adds about 3 pA a node at 3.3 V, which is far below the power-down limit.
+
+The tuning and trim commands ran without the sequencer
+------------------------------------------------------
+
+The decks that the tune and trim commands write named the Icarus image through $ROOT inside an
+included file, which the command did not expand, and ngspice only warned "Unable to open input
+file". The runs went on with a d_cosim of no ports; one of them hung at time zero at the fast corner.
+Fix: the command inlines an included file that holds a d_cosim, links the image into the run folder
+under a lower-case name, and treats that warning and a port-count mismatch as errors.

@@ -6,19 +6,19 @@
 
 `timescale 1ns / 1ps
 
-module sequencer #(
+// The counter and the gate latches. Their outputs change once per wake-up.
+module sequencer_control #(
     parameter int N = 32
 ) (
     input  logic [3:0] ph_raw,
     input  logic       pd,
-    output logic [3:0] ph,
+    output logic [3:0] enable,
     output logic       clk_good
 );
 
     localparam int Width = $clog2(N + 1);
 
     logic [Width-1:0] count;
-    logic [3:0]       enable;
 
     // edge counter
     always_ff @(posedge ph_raw[0] or posedge pd) begin
@@ -31,7 +31,7 @@ module sequencer #(
         end
     end
 
-    // clock gates
+    // gate latches
     always_latch begin
         for (int k = 0; k < 4; k++) begin
             if (pd)
@@ -40,6 +40,27 @@ module sequencer #(
                 enable[k] = clk_good;
         end
     end
+
+endmodule
+
+// The whole sequencer: the control and the four gating ANDs on the phase path.
+module sequencer #(
+    parameter int N = 32
+) (
+    input  logic [3:0] ph_raw,
+    input  logic       pd,
+    output logic [3:0] ph,
+    output logic       clk_good
+);
+
+    logic [3:0] enable;
+
+    sequencer_control #(.N(N)) control (
+        .ph_raw  (ph_raw),
+        .pd      (pd),
+        .enable  (enable),
+        .clk_good(clk_good)
+    );
 
     assign ph = ph_raw & enable;
 
