@@ -23,7 +23,8 @@ STDCELL_SPICE ?= $(STDCELL_DIR)/spice/sg13g2_stdcell.spice
 SEQUENCER_PORTS = ph_raw0 ph_raw1 ph_raw2 ph_raw3 pd ph0 ph1 ph2 ph3 clk_good
 
 .PHONY: sequencer
-sequencer: build/rtl/sequencer.vvp build/rtl/sequencer_cells.v build/rtl/sequencer_cells.sp
+sequencer: build/rtl/sequencer.vvp build/rtl/sequencer_cells.v build/rtl/sequencer_cells.sp \
+	build/rtl/sequencer_xspice.sp
 
 # d_cosim runs the control alone: it can't take back an event of a step that ngspice rejects,
 # so the gating ANDs, which switch on every edge, are XSPICE gates in circuits/sequencer_cosim.sp.
@@ -47,3 +48,8 @@ build/rtl/sequencer_cells.v build/rtl/sequencer_cells.json &: rtl/sequencer.sv
 build/rtl/sequencer_cells.sp: build/rtl/sequencer_cells.json scripts/cells_to_spice.py
 	python3 scripts/cells_to_spice.py $< $(STDCELL_SPICE) $@ \
 		--top sequencer --ports "$(SEQUENCER_PORTS)" --power dvdd --ground vss
+
+# the same netlist as XSPICE gates, for the whole-circuit benches
+build/rtl/sequencer_xspice.sp: build/rtl/sequencer_cells.json scripts/cells_to_xspice.py
+	python3 scripts/cells_to_xspice.py $< $@ --top sequencer \
+		--inputs "ph_raw0 ph_raw1 ph_raw2 ph_raw3 pd" --outputs "ph0 ph1 ph2 ph3 clk_good"

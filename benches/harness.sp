@@ -22,9 +22,9 @@ rshunt_a ia 0 {shunt}
 rshunt_r iref 0 {shunt}
 
 * power-down and trim drivers, 1 kohm and 1 ns edges
-* pd rises 2 ns into the run, as from the chip's power-on reset. The RTL in d_cosim
-* resets on that edge, because a level already high at time zero gives it no event.
-vpd pd_src 0 pwl(0 0 2n {dvdd*(1-awake)} {release} {dvdd*(1-awake)} {release+1n} 0)
+* pd is high from time zero, as from the chip's power-on reset, so that the operating point is the
+* power-down state; the sequencer's standard-cell flip-flops reset on the level.
+vpd pd_src 0 pwl(0 {dvdd*(1-awake)} {release} {dvdd*(1-awake)} {release+1n} 0)
 rpd pd_src pd 1k
 vt0 t0s 0 {dvdd*(floor(code/1)-2*floor(code/2))}
 vt1 t1s 0 {dvdd*(floor(code/2)-2*floor(code/4))}

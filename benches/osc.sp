@@ -1,7 +1,7 @@
 * osc: whole circuit at the nominal code, four phases, amplitude and frequency
 .include $ROOT/benches/harness.sp
 .include $ROOT/circuits/onset_quad.sp
-.include $ROOT/circuits/sequencer_cosim.sp
+.include $ROOT/build/rtl/sequencer_xspice.sp
 .param code=115
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}

@@ -1,8 +1,8 @@
 * tune: the whole circuit at one code, run at codes 255 and 48 by the tune command
 .include $ROOT/benches/harness.sp
 .include $ROOT/circuits/onset_quad.sp
-* Icarus runs one d_cosim instance in a process, so the two codes are two runs.
-.include $ROOT/circuits/sequencer_cosim.sp
+* The tune command runs each code in a run of its own, in parallel.
+.include $ROOT/build/rtl/sequencer_xspice.sp
 .param code=255
 * run length: the AGC settles faster at high codes, and a code-255 microsecond costs twice the steps
 .param tstop=40u

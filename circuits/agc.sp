@@ -55,17 +55,29 @@ xSk k pd vss vss sg13_hv_nmos w=1u l=0.5u
 xSjn ka pdb k vss sg13_hv_nmos w=4u l=0.5u
 xSjp ka pd k avdd sg13_hv_pmos w=4u l=0.5u
 
-* high clamp, most damping
-xMch_s ah ib avdd avdd sg13_hv_pmos w=2.4u l=4u         ; 0.5 uA
-xMhd gh gh ah ah sg13_hv_pmos w=8u l=4u                 ; Vov about 0.15 V
-xRh gh vss vss rhigh w=0.5u l=400u                    ; clamp near 1.43 V, far enough that its subthreshold current stays out of the loop
-xMch vss gh vctrl vctrl sg13_hv_pmos w=16u l=4u         ; twice the reference, holds up to 1 uA at the edge
+* clamp window
+* The damping's zero sits at a third of avdd, so the window is cut from avdd by a divider of the same
+* rhigh strip, and each clamp device has a replica of the same size at the same current, which takes
+* its threshold out of the clamp level. A window from threshold drops moved with the corner, closed to
+* 0.95 to 1.0 V at the fast corner and left the zero outside it.
+xSd td pd avdd avdd sg13_hv_pmos w=2u l=0.5u            ; opens the divider in power-down
+xRd1 td th vss rhigh w=0.5u l=364u                      ; 1.65 Mohm in all, 2 uA at 3.3 V
+xRd2 th tl vss rhigh w=0.5u l=99u                       ; high tap near 0.42 avdd
+xRd3 tl vss vss rhigh w=0.5u l=144u                     ; low tap near 0.24 avdd
 
-* low clamp, most negative damping
-xMcl_s gl ib avdd avdd sg13_hv_pmos w=2.4u l=4u         ; 0.5 uA
-xMld gl gl bl vss sg13_hv_nmos w=4u l=4u
-xMlp vss vss bl bl sg13_hv_pmos w=32u l=4u
-xMcl avdd gl vctrl vss sg13_hv_nmos w=16u l=4u          ; four times the reference
+* replica currents, 0.1 uA each, small against the divider so that the taps stay put
+xMrs ns ib avdd avdd sg13_hv_pmos w=0.5u l=4u           ; 1:24 of ib
+xMrn ns ns vss vss sg13_hv_nmos w=1u l=4u
+xMrh gh ns vss vss sg13_hv_nmos w=1u l=4u               ; sinks the high replica
+xMrl gl ib avdd avdd sg13_hv_pmos w=0.5u l=4u           ; feeds the low replica
+
+* high clamp, most damping: conducts 0.1 uA at vctrl = th, more above
+xMhd gh gh th th sg13_hv_pmos w=16u l=4u                ; replica of xMch
+xMch vss gh vctrl vctrl sg13_hv_pmos w=16u l=4u
+
+* low clamp, most negative damping: conducts 0.1 uA at vctrl = tl, more below
+xMld gl gl tl vss sg13_hv_nmos w=16u l=4u               ; replica of xMcl
+xMcl avdd gl vctrl vss sg13_hv_nmos w=16u l=4u
 
 * power-down
 xSib ib pdb avdd avdd sg13_hv_pmos w=1u l=0.5u
@@ -76,9 +88,9 @@ xScs3 cs3 pd vss vss sg13_hv_nmos w=0.5u l=0.5u
 xScs4 cs4 pd vss vss sg13_hv_nmos w=0.5u l=0.5u
 xSx x pd vss vss sg13_hv_nmos w=0.5u l=0.5u
 xSy y pd vss vss sg13_hv_nmos w=0.5u l=0.5u
-xSah ah pd vss vss sg13_hv_nmos w=0.5u l=0.5u
+xSgh gh pd vss vss sg13_hv_nmos w=0.5u l=0.5u
+xSns ns pd vss vss sg13_hv_nmos w=0.5u l=0.5u
 xSgl gl pd vss vss sg13_hv_nmos w=0.5u l=0.5u
-xSbl bl pd vss vss sg13_hv_nmos w=0.5u l=0.5u
 
 * wire estimates
 Cw_x x vss 10f

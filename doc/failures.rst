@@ -144,3 +144,33 @@ included file, which the command did not expand, and ngspice only warned "Unable
 file". The runs went on with a d_cosim of no ports; one of them hung at time zero at the fast corner.
 Fix: the command inlines an included file that holds a d_cosim, links the image into the run folder
 under a lower-case name, and treats that warning and a port-count mismatch as errors.
+
+Phases and clk_good still lost under mismatch
+---------------------------------------------
+
+With the gating ANDs as XSPICE gates, sample 3 of ``osc`` under mismatch still lost events: clk_good
+and the enable of ph1 never rose, because their one event per wake-up fell in a rejected step of
+Icarus's control. Running the synthesised standard cells at transistor level instead avoids d_cosim,
+but ``osc`` at tt then ran for more than ten minutes, against about six, and ``wake`` at the slow
+corner stopped at 0.76 ns with "timestep too small" while the flip-flops, not yet reset by pd, settled
+from a metastable operating point.
+
+Fix: the whole-circuit benches (``osc``, ``wake``, ``tune``, ``trim``) run the synthesised netlist
+as XSPICE digital gates, one or two a standard cell, written from the Yosys netlist by
+scripts/cells_to_xspice.py; XSPICE takes back the events of a rejected step. The ``seq_cosim`` bench
+still runs the RTL in Icarus through d_cosim, and ``pd`` still runs the cells at transistor level,
+so that their leakage counts. pd is now high from time zero in the harness, so that the operating
+point is the power-down state; the flip-flops reset on the level.
+
+AGC clamp window below vcref at the fast corner
+-----------------------------------------------
+
+At the fast corner the ``osc`` run grew to 1.2 V peak at w1 with vctrl stuck near 1.0 V. The AGC's
+clamp levels were threshold drops of devices biased from the squarer's constant currents, which
+moved to about 0.55 and 1.0 V at ff, 125 C, while the damping's vcref, a third of avdd, sat at 1.2 V
+at 3.6 V. vctrl could not reach the damping side.
+
+Fix: the clamp window follows avdd too. A divider of three rhigh strips (opened by a PMOS in
+power-down) sets two taps, and a PMOS and an NMOS diode replica at 0.1 uA each carry the taps to the
+clamp devices' gates, so that the clamps cancel their own threshold. The ``agc`` block bench gives
+the window at 0.80 to 1.40 V at tt and 0.86 to 1.55 V at the fast corner, about vcref in both.

@@ -36,7 +36,6 @@ class Environment:
         its record BENCH.txt renamed to NAME.txt."""
         text = (ROOT / "benches" / f"{bench}.sp").read_text()
         title, _, body = text.partition("\n")
-        body = self.cosim(re.sub(r"(?m)^\.include \$ROOT/(\S+)$", self.inline_cosim, body))
         body = body.replace("$ROOT", str(ROOT))
         if record:
             body = body.replace(f"{bench}.txt", f"{name}.txt")
@@ -47,32 +46,6 @@ class Environment:
         path = self.folder / f"{name}.sp"
         path.write_text(f"{title}\n.include {self.header}\n.include {self.netlist}\n{body}")
         return path
-
-    @staticmethod
-    def inline_cosim(match):
-        """An included file that names a d_cosim image goes into the deck itself, so that the image's
-        path can be rewritten there; other includes stay as they are."""
-        path = ROOT / match.group(1)
-        text = path.read_text() if path.is_file() else ""
-        return text if "d_cosim" in text else match.group(0)
-
-    def cosim(self, body):
-        """ngspice lowers the case of a d_cosim image's path, so each image is linked into the run
-        folder under a lower-case name and named there relative to it."""
-        def link(match):
-            target = ROOT / match.group(1)
-            if not target.is_file():
-                raise MeasurementError(f"{target} is missing; run make first")
-            name = target.name.lower()
-            local = self.folder / name
-            try:
-                local.symlink_to(target)
-            except FileExistsError:
-                # a parallel run of the same command has linked it already
-                if local.resolve() != target.resolve():
-                    raise MeasurementError(f"{local} names another image") from None
-            return f"./{name}"
-        return re.sub(r"\$ROOT/(\S+?\.vvp)", link, body)
 
     def run(self, deck):
         """Runs one deck and returns its printed `name = value` figures; any error is fatal."""
