@@ -45,11 +45,11 @@ build/rtl/sequencer_cells.v build/rtl/sequencer_cells.json &: rtl/sequencer.sv
 		write_verilog -noattr build/rtl/sequencer_cells.v; \
 		write_json build/rtl/sequencer_cells.json"
 
-build/rtl/sequencer_cells.sp: build/rtl/sequencer_cells.json scripts/cells_to_spice.py
+build/rtl/sequencer_cells.sp: build/rtl/sequencer_cells.json scripts/cells_to_spice.py scripts/yosys_netlist.py
 	python3 scripts/cells_to_spice.py $< $(STDCELL_SPICE) $@ \
 		--top sequencer --ports "$(SEQUENCER_PORTS)" --power dvdd --ground vss
 
 # the same netlist as XSPICE gates, for the whole-circuit benches
-build/rtl/sequencer_xspice.sp: build/rtl/sequencer_cells.json scripts/cells_to_xspice.py
+build/rtl/sequencer_xspice.sp: build/rtl/sequencer_cells.json scripts/cells_to_xspice.py scripts/yosys_netlist.py
 	python3 scripts/cells_to_xspice.py $< $@ --top sequencer \
 		--inputs "ph_raw0 ph_raw1 ph_raw2 ph_raw3 pd" --outputs "ph0 ph1 ph2 ph3 clk_good"

@@ -2,8 +2,9 @@
 """Write a Yosys JSON netlist of standard cells as a SPICE subcircuit."""
 
 import argparse
-import json
 import sys
+
+from yosys_netlist import load
 
 
 def read_cell_pins(spice_path):
@@ -28,31 +29,14 @@ def main():
     parser.add_argument("--ground", default="vss")
     args = parser.parse_args()
 
-    with open(args.netlist) as handle:
-        design = json.load(handle)
-    module = design["modules"].get(args.top)
-    if module is None:
-        sys.exit(f"error: module {args.top} not in {args.netlist}")
+    ports = args.ports.split()
+    module, names = load(args.netlist, args.top, ports)
     cell_pins = read_cell_pins(args.cells)
-
-    # net names: port bits first, then every other bit by number
-    names = {}
-    for port, info in module["ports"].items():
-        bits = info["bits"]
-        for index, bit in enumerate(bits):
-            if isinstance(bit, str):
-                sys.exit(f"error: port {port} is tied to a constant")
-            names[bit] = f"{port}{index}" if len(bits) > 1 else port
 
     def net(bit):
         if isinstance(bit, str):
             sys.exit("error: constant on a cell pin, run hilomap before writing the netlist")
         return names.setdefault(bit, f"n{bit}")
-
-    ports = args.ports.split()
-    missing = [port for port in ports if port not in names.values()]
-    if missing:
-        sys.exit(f"error: ports not in the netlist: {' '.join(missing)}")
 
     lines = [f"* {args.top}: standard cells from synthesis", "",
              f".subckt {args.top} {' '.join(ports)} {args.power} {args.ground}"]

@@ -30,6 +30,11 @@ settled.
     w2 vs its low-pass copy -> [comparator] -> [ls_down] -> ph_raw1, ph_raw3 --+--> [sequencer] -> ph[3:0], clk_good
     pd, trim[7:0] -> [ls_up] x9 -> analog domain
 
+The sequencer is synthesised with Yosys to the kit's standard cells. The whole-circuit benches run
+that netlist as XSPICE digital gates (one or two a cell), the power-down bench runs the cells at
+transistor level so that their leakage counts, and the sequencer's own bench runs the RTL in Icarus
+through ngspice's d_cosim.
+
 vref comes from a replica in the bias block. Each VDBA's reference gate takes its own RC-filtered
 copy of it, so that one pair's gate kick does not reach the other integrator.
 
@@ -87,3 +92,4 @@ signs off every configuration).
 | signoff | the locked limits, the sign-off configuration and the pending list |
 | tests | tests of the measurement package, their cases, and the planted faults |
 | doc | design review findings and design failures |
+| scripts | netlist writers for the synthesised sequencer (SPICE cells, XSPICE gates) and the README's results table |
