@@ -11,6 +11,8 @@ xh avdd dvdd ph0 ph1 ph2 ph3 clk_good pd harness code={code} release=1u
 set num_threads=1
 save v(xh.xdut.w1) v(xh.xdut.w2) v(xh.xdut.vctrl) v(ph0) v(ph1) v(ph2) v(ph3) v(clk_good) i(vavdd) i(vdvdd)
 tran 1n 36u 0 2n
+* twelve digits, so that time points taken a fraction of a picosecond apart around a gate event print apart
+set numdgt=12
 wrdata osc.txt v(xh.xdut.w1) v(xh.xdut.w2) v(xh.xdut.vctrl) v(ph0) v(ph1) v(ph2) v(ph3) v(clk_good) i(vavdd) i(vdvdd)
 .endc
 .end

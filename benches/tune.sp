@@ -35,6 +35,8 @@ foreach dev xvi.xld xvi.xlz xvq.xld xvq.xlz
   save @n.xtop.xdut.{$dev}.nsg13_hv_nmos[vds] @n.xtop.xdut.{$dev}.nsg13_hv_nmos[vdss]
 end
 tran 2n $&tstop 0 2n
+* twelve digits, so that time points taken a fraction of a picosecond apart around a gate event print apart
+set numdgt=12
 wrdata tune.txt v(xtop.xdut.w1) v(xtop.xdut.w2) v(xtop.xdut.vctrl)
 
 * over the last 10 us, once the amplitude has settled

@@ -174,3 +174,14 @@ Fix: the clamp window follows avdd too. A divider of three rhigh strips (opened 
 power-down) sets two taps, and a PMOS and an NMOS diode replica at 0.1 uA each carry the taps to the
 clamp devices' gates, so that the clamps cancel their own threshold. The ``agc`` block bench gives
 the window at 0.80 to 1.40 V at tt and 0.86 to 1.55 V at the fast corner, about vcref in both.
+
+Trim and tune at the fast corner stopped on a repeated time point
+-----------------------------------------------------------------
+
+In the full sign-off run, ``tune`` and ``trim`` at the fast corner ended with "time does not
+increase" from the waveform reader. ngspice's ``wrdata`` printed time with eight digits, and two
+time points taken about 0.1 ps apart beside an XSPICE gate event (at 30.19 us in the trim run at
+code 121) printed as the same number. The reader is right to refuse such a file.
+
+Fix: the whole-circuit decks (``osc``, ``wake``, ``tune``, and ``trim`` through ``osc``) set
+``numdgt=12`` before ``wrdata``, so that time prints with twelve digits.
