@@ -63,8 +63,9 @@ stays in the pending list of the sign-off until the bench exists.
      - breaks quadrature_mismatch
      - Each comparator compares its w against a low-pass copy of the same w, which removes the
        VDBA's part.
-     - ``osc`` bench (quad_error_deg) with its 20 mismatch samples (later work) and the ``dc`` bench
-       (w1 - vref and w2 - vref).
+     - ``osc`` bench (quad_error_deg) with its 20 mismatch samples at tt, and the ``dc`` bench
+       (w1 - vref and w2 - vref). The full sign-off run on the schematic gave 4.60 degrees at mean
+       plus 3 sigma against 4, so quadrature_mismatch stands in the pending list.
    * - R8
      - One full-wave rectifier leaves a 2f ripple on vctrl and 0.4 to 0.8% HD3.
      - erodes the THD stretch row
@@ -86,8 +87,11 @@ stays in the pending list of the sign-off until the bench exists.
        may close at code 255, and at the fast corner f(255) may fall under 4 MHz, while the tune rows
        are judged only at typical and the model's VDBA is fitted at one code.
      - hides a missed requirement
-     - Not fixed yet. The tuning range is a requirement at every corner, so the project adds its own
-       rows for f(255) and f(48) on transistors at the slow and fast corners, and the model's VDBA is
-       to be fitted at several codes up to 255.
-     - ``tune`` bench at every corner, printing f_top_mhz and f_bottom_mhz; the project rows and the
-       fit at several codes stand in the pending list.
+     - The tuning range is a requirement at every corner, so the project adds its own rows,
+       tune_top_corners and tune_bottom_corners, for f(255) and f(48) on transistors at all three
+       corners. The model's VDBA is to be fitted at several codes up to 255 when the model is built.
+     - ``tune`` bench at every corner. Runs of ``signoff sim`` on the schematic gave f(255) of 4.31 MHz
+       at tt, 4.26 MHz at the slow corner and 4.10 MHz at the fast corner, and f(48) of 0.66, 0.69 and
+       0.61 MHz, all met. At the slow corner headroom_top_mv is -46 mV: a device of the VDBAs leaves
+       saturation over part of the cycle at code 255, although f(255) still rises past 4 MHz. The fit
+       at several codes stands in the pending list with the model.

@@ -185,3 +185,37 @@ code 121) printed as the same number. The reader is right to refuse such a file.
 
 Fix: the whole-circuit decks (``osc``, ``wake``, ``tune``, and ``trim`` through ``osc``) set
 ``numdgt=12`` before ``wrdata``, so that time prints with twelve digits.
+
+Amplitude above 180 mV at the fast corner
+-----------------------------------------
+
+The full sign-off run on the schematic gave a settled amplitude of 152.1 mV at tt, 124.6 mV at the
+slow corner and 198.2 mV at the fast corner, against 120 to 180 mV. The set amplitude follows
+absolute temperature: 152.1 mV scaled from 300 K to 398 K is 201.7 mV, and to 233 K is 118.1 mV. The
+detector pairs run at about 1.25 uA in 12u/2u and 2u/2u devices, in moderate inversion, where the
+curvature of the pair, and with it the amplitude at which x - y meets the reference current, scales
+close to n kT/q. A scratch run of the ``agc`` block deck with vctrl held (not kept) put the block's
+set point at 174.5 mV with vctrl at 1.07 V and 186.5 mV at 1.29 V at the fast corner, and 139.0 to
+142.5 mV at tt: the finite output resistance of the l=4u output mirrors and of xMref moves it with
+vctrl, and the whole loop settles another 6 to 7% above the block's figure.
+
+Not fixed yet; the row stands in the pending list. The fix planned is a replica detector cell fed
+with a DC step cut from avdd by a divider of one resistor type, whose output takes the place of the
+fixed reference current, so that the curvature scale cancels and the set point follows only the
+divider ratio, with cascoded output mirrors against the drift with vctrl.
+
+Quadrature above 4 degrees over mismatch samples
+------------------------------------------------
+
+The ``osc`` bench over its 20 mismatch samples at tt gave 4.60 degrees at mean plus 3 sigma, against
+4 degrees; the nominal figure is 2.15 degrees at tt. The samples' spread comes from the offsets of
+the comparators, which shift each zero crossing by the offset over the slope of a 150 mV sine, and
+from the mismatch of the two integrators. Each comparator already compares its w against a low-pass
+copy of the same w (the fix of design review finding R7), so the VDBAs' dc offsets do not enter. The
+``dc`` bench of R7 prints w1 - vref and w2 - vref at the nominal code on nominal devices only; a
+split of the spread between the comparators' stages and the integrators over the samples has not
+been run yet.
+
+Not fixed yet; the row stands in the pending list. The fix to try first is a larger hysteresis stage
+and preamplifier load in the comparator, whose mismatch the preamplifier's gain of about 18 divides
+only in part.
