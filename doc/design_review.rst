@@ -90,8 +90,9 @@ stays in the pending list of the sign-off until the bench exists.
      - The tuning range is a requirement at every corner, so the project adds its own rows,
        tune_top_corners and tune_bottom_corners, for f(255) and f(48) on transistors at all three
        corners. The model's VDBA is to be fitted at several codes up to 255 when the model is built.
-     - ``tune`` bench at every corner. Runs of ``signoff sim`` on the schematic gave f(255) of 4.31 MHz
-       at tt, 4.26 MHz at the slow corner and 4.10 MHz at the fast corner, and f(48) of 0.66, 0.69 and
-       0.61 MHz, all met. At the slow corner headroom_top_mv is -46 mV: a device of the VDBAs leaves
+     - ``tune`` bench at every corner. The full sign-off run on the schematic of 2026-12-25 gave
+       f(255) of 4.31 MHz at tt, 4.26 MHz at the slow corner and 4.10 MHz at the fast corner, and f(48)
+       of 0.66, 0.69 and 0.61 MHz, all met. In the same run headroom_top_mv is -46 mV at the slow
+       corner: a device of the VDBAs leaves
        saturation over part of the cycle at code 255, although f(255) still rises past 4 MHz. The fit
        at several codes stands in the pending list with the model.

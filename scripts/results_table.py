@@ -3,10 +3,12 @@
     python3 scripts/results_table.py build/signoff/onset_quad/spec/values.csv "RUN"
 
 prints a Markdown table: each row of the specification and the project with its limit and its
-figure at each corner, as the run printed them (mismatch samples as their range). RUN names the run
-in the table's caption. A row with no figure says so."""
+figure at each corner, as the run printed them (a row over mismatch samples as the range of the
+figures that the run printed, with the run's own words for them). RUN names the run in the table's
+caption. A row with no figure says so."""
 
 import csv
+import re
 import sys
 import tomllib
 from collections import defaultdict
@@ -23,6 +25,12 @@ def rows():
     return found
 
 
+def judged(row):
+    """The corners at which the sign-off judges a row: a row over mismatch samples with no corners
+    of its own is judged at the typical corner alone."""
+    return row.get("corners", ["tt"] if "samples" in row else CORNERS)
+
+
 def limit(row):
     unit = f" {row['unit']}" if "unit" in row else ""
     if "min" in row and "max" in row:
@@ -36,10 +44,14 @@ def main():
     if len(sys.argv) != 3:
         sys.exit(__doc__)
     values = defaultdict(lambda: defaultdict(list))
+    words = {}
     with open(sys.argv[1], newline="") as handle:
         for record in csv.DictReader(handle):
-            corner = record["where"].split()[0].split("_")[0]
-            values[record["row"]][corner].append(float(record["value"]))
+            where = re.fullmatch(r"([a-z]+)[ ,]*(.*)", record["where"])
+            if where is None or where.group(1) not in CORNERS:
+                sys.exit(f"unparsed corner in {record}")
+            values[record["row"]][where.group(1)].append(float(record["value"]))
+            words[record["row"], where.group(1)] = where.group(2)
     print(f"| row | limit | {' | '.join(CORNERS)} | figure |")
     print("|---|---|" + "---|" * len(CORNERS) + "---|")
     for row in rows():
@@ -47,11 +59,12 @@ def main():
         for corner in CORNERS:
             found = values[row["name"]].get(corner, [])
             if not found:
-                cells.append("no figure" if corner in row.get("corners", CORNERS) else "")
+                cells.append("no figure" if corner in judged(row) else "")
             elif len(found) == 1:
                 cells.append(f"{found[0]:.4g}")
             else:
-                cells.append(f"{min(found):.4g} to {max(found):.4g} ({len(found)} samples)")
+                said = words[row["name"], corner]
+                cells.append(f"{min(found):.4g} to {max(found):.4g} ({said})")
         print(f"| {row['name']} | {limit(row)} | {' | '.join(cells)} | {row['figure']} |")
     print(f"\nWritten by scripts/results_table.py from {sys.argv[2]}.")
 

@@ -54,12 +54,46 @@ copy of it, so that one pair's gate kick does not reach the other integrator.
 
 ## Results
 
-All figures are schematic simulations (no block is drawn yet) in ngspice with the kit's models,
-junction areas and estimated wire loads. The corner is typical (tt, 3.3 V, dvdd 1.2 V, 27 C) unless
-the row says otherwise. The run is named by its bench; `signoff sim signoff/onset_quad.toml BENCH
---corner tt` repeats it.
+All figures come from one full sign-off run (`signoff run signoff/onset_quad.toml`) on the
+schematic, of 2026-12-25 at commit c3e05d3: ngspice with the kit's models, junction areas and
+estimated wire loads; no block is drawn yet. The corners are tt (3.3 V, dvdd 1.2 V, 27 C), slow (ss,
+3.0 V, -40 C) and fast (ff, 3.6 V, 125 C); a blank cell is a corner at which the row is not judged,
+and the figure column names the bench and the figure it prints. thd_typical and drift are stretch
+rows, which gate nothing. `signoff sim signoff/onset_quad.toml BENCH --corner tt` repeats one
+bench at one corner.
 
-RESULTS_TABLE
+| row | limit | tt | slow | fast | figure |
+|---|---|---|---|---|---|
+| freq_trimmed | 1.98 to 2.02 MHz | 1.995 | 2.024 | 1.956 | trim.freq_mhz |
+| model_agreement | at most 3.0 % | 0.3769 | 1.681 | 3.192 | trim.model_error_pct |
+| thd | at most 2.0 % | 0.5397 | 0.5169 | 0.6458 | trim.thd_pct |
+| thd_typical | at most 0.5 % | 0.5397 |  |  | trim.thd_pct |
+| power | at most 1.5 mW | 1.326 |  |  | trim.power_mw |
+| monotonic | at least 1 | no figure | no figure | no figure | model.monotonic |
+| step | at most 1.5 % | no figure | no figure | no figure | model.step_max_pct |
+| monotonic_mismatch | at least 1 | no figure |  |  | model.monotonic |
+| step_mismatch | at most 1.5 % | no figure |  |  | model.step_max_pct |
+| drift | at most 25 % | no figure | no figure | no figure | model.drift_pct |
+| quadrature | at most 4.0 deg | 2.153 | 1.05 | 2.916 | osc.quad_error_deg |
+| quadrature_mismatch | at most 4.0 deg | 0.491 to 4.602 (3sigma of 20 samples) |  |  | osc.quad_error_deg |
+| amplitude | 120 to 180 mV | 152.1 | 124.6 | 198.2 | osc.amp_mv |
+| tune_top | at least 4.0 MHz | 4.306 |  |  | tune.f_top_mhz |
+| tune_bottom | at most 1.0 MHz | 0.661 |  |  | tune.f_bottom_mhz |
+| wake_time | at most 25 us | 19.42 | 22.33 | 18.33 | wake.t_good_us |
+| wake_frequency | at most 1.0 % | 3.921e-05 | 0.0003776 | 0.01824 | wake.freq_error_pct |
+| agc_settling | at most 20 us | 2.278 | 7.44 | 7.295 | wake.amp_settle_us |
+| pd_current | at most 1.0 uA | 0.2672 | 0.04995 | 1.408 | pd.i_total_ua |
+| logic_bench | at most 0 | no figure |  |  | rtl.failures |
+| logic_checks | at least 1 | no figure |  |  | rtl.checks |
+| logic_setup_slack | at least 0 ns | no figure |  |  | flow.setup_slack_ns |
+| logic_hold_slack | at least 0 ns | no figure |  |  | flow.hold_slack_ns |
+| logic_violations | at most 0 | no figure |  |  | flow.violations |
+| tune_top_corners | at least 4.0 MHz | 4.306 | 4.264 | 4.099 | tune.f_top_mhz |
+| tune_bottom_corners | at most 1.0 MHz | 0.661 | 0.6873 | 0.6093 | tune.f_bottom_mhz |
+| comparator_hysteresis | 2.0 to 20.0 mV | 4.42 | 2.549 | 9.584 | comparator.cmp_hyst_mv |
+| comparator_skew | at most 1.0 ns | 0.03 | 0.07 | 0.16 | comparator.cmp_skew_ns |
+
+Written by scripts/results_table.py from the full sign-off run on the schematic of 2026-12-25 at commit c3e05d3.
 
 The pending list of the sign-off, signoff/pending, holds every row of the specification that is not
 met yet, with its best figure, and every part not built yet.
