@@ -4,7 +4,8 @@
 
 prints a Markdown table: each row of the specification and the project with its limit and its
 figure at each corner, as the run printed them (a row over mismatch samples as the range of the
-figures that the run printed, with the run's own words for them). RUN names the run in the table's
+figures that the run printed), with the run's own words where it says more than the corner (a
+temperature of its own, a statistic over samples). RUN names the run in the table's
 caption. A row with no figure says so."""
 
 import csv
@@ -60,11 +61,10 @@ def main():
             found = values[row["name"]].get(corner, [])
             if not found:
                 cells.append("no figure" if corner in judged(row) else "")
-            elif len(found) == 1:
-                cells.append(f"{found[0]:.4g}")
             else:
                 said = words[row["name"], corner]
-                cells.append(f"{min(found):.4g} to {max(found):.4g} ({said})")
+                figure = f"{found[0]:.4g}" if len(found) == 1 else f"{min(found):.4g} to {max(found):.4g}"
+                cells.append(f"{figure} ({said})" if said else figure)
         print(f"| {row['name']} | {limit(row)} | {' | '.join(cells)} | {row['figure']} |")
     print(f"\nWritten by scripts/results_table.py from {sys.argv[2]}.")
 

@@ -58,7 +58,8 @@ All figures come from one full sign-off run (`signoff run signoff/onset_quad.tom
 schematic, of 2026-12-25 at commit c3e05d3: ngspice with the kit's models, junction areas and
 estimated wire loads; no block is drawn yet. The corners are tt (3.3 V, dvdd 1.2 V, 27 C), slow (ss,
 3.0 V, -40 C) and fast (ff, 3.6 V, 125 C); a blank cell is a corner at which the row is not judged,
-and the figure column names the bench and the figure it prints. thd_typical and drift are stretch
+words in brackets are the run's own (a temperature of the row's own, a statistic over mismatch
+samples), and the figure column names the bench and the figure it prints. thd_typical and drift are stretch
 rows, which gate nothing. `signoff sim signoff/onset_quad.toml BENCH --corner tt` repeats one
 bench at one corner.
 
@@ -82,7 +83,7 @@ bench at one corner.
 | wake_time | at most 25 us | 19.42 | 22.33 | 18.33 | wake.t_good_us |
 | wake_frequency | at most 1.0 % | 3.921e-05 | 0.0003776 | 0.01824 | wake.freq_error_pct |
 | agc_settling | at most 20 us | 2.278 | 7.44 | 7.295 | wake.amp_settle_us |
-| pd_current | at most 1.0 uA | 0.2672 | 0.04995 | 1.408 | pd.i_total_ua |
+| pd_current | at most 1.0 uA | 0.2672 (temp=125) | 0.04995 (temp=125) | 1.408 (temp=125) | pd.i_total_ua |
 | logic_bench | at most 0 | no figure |  |  | rtl.failures |
 | logic_checks | at least 1 | no figure |  |  | rtl.checks |
 | logic_setup_slack | at least 0 ns | no figure |  |  | flow.setup_slack_ns |
