@@ -93,6 +93,6 @@ stays in the pending list of the sign-off until the bench exists.
      - ``tune`` bench at every corner. The full sign-off run on the schematic of 2026-12-25 gave
        f(255) of 4.31 MHz at tt, 4.26 MHz at the slow corner and 4.10 MHz at the fast corner, and f(48)
        of 0.66, 0.69 and 0.61 MHz, all met. In the same run headroom_top_mv is -46 mV at the slow
-       corner: a device of the VDBAs leaves
-       saturation over part of the cycle at code 255, although f(255) still rises past 4 MHz. The fit
-       at several codes stands in the pending list with the model.
+       corner: a device of the VDBAs leaves saturation over part
+       of the cycle at code 255, although f(255) still rises past 4 MHz. The fit at several codes
+       stands in the pending list with the model.

@@ -219,3 +219,18 @@ been run yet.
 Not fixed yet; the row stands in the pending list. The fix to try first is a larger hysteresis stage
 and preamplifier load in the comparator, whose mismatch the preamplifier's gain of about 18 divides
 only in part.
+
+Trimmed frequency outside 1.98 to 2.02 MHz at the slow and fast corners
+-----------------------------------------------------------------------
+
+The full sign-off run on the schematic gave a trimmed frequency of 1.995 MHz at tt, 2.024 MHz at the
+slow corner and 1.956 MHz at the fast corner, and a model error of 0.38%, 1.68% and 3.19%. The trim
+command runs the model's code and its two neighbours on transistors, and one code moves the frequency
+by about 0.8%. At the fast corner the model chose code 122 and codes 121 to 123 gave 1.921 to
+1.956 MHz; at the slow corner it chose code 120 and codes 119 to 121 gave 2.024, 2.042 and 2.060 MHz. The
+model's VDBA is fitted at the set amplitude of 150 mV, while the loop settles at 199 mV at the fast
+corner, where the pair's compression lowers g_m and the frequency, and at 125 mV at the slow corner,
+where it raises them: the errors have the signs that the amplitude's errors predict.
+
+Not fixed yet; freq_trimmed and model_agreement stand in the pending list. The fix follows the
+amplitude's: with the amplitude held near 150 mV at every corner the fit's amplitude is the loop's.
