@@ -30,9 +30,17 @@ xvi vref_i w2 z1 w1 itail_i ibf_i pd_a avdd vss vdba
 xvq w1 vref_q z2 w2 itail_q ibf_q pd_a avdd vss vdba
 
 * amplitude loop
-xdi w1 vref vctrl z1 idamp_i pd_a avdd vss damp
-xdq w2 vref vctrl z2 idamp_q pd_a avdd vss damp
-xagc w1 w2 vref ibagc vctrl pd_a avdd vss agc
+* The damping pairs and the detector kick their reference gates as the VDBA pairs do, so each takes
+* its own filtered copy of vref too.
+xrvdi vref vref_di vss rhigh w=0.5u l=40u b=0
+xcvdi vref_di vss cap_cmim w=28u l=28u
+xrvdq vref vref_dq vss rhigh w=0.5u l=40u b=0
+xcvdq vref_dq vss cap_cmim w=28u l=28u
+xrva vref vref_a vss rhigh w=0.5u l=40u b=0
+xcva vref_a vss cap_cmim w=28u l=28u
+xdi w1 vref_di vctrl z1 idamp_i pd_a avdd vss damp
+xdq w2 vref_dq vctrl z2 idamp_q pd_a avdd vss damp
+xagc w1 w2 vref_a ibagc vctrl pd_a avdd vss agc
 
 * comparator references: each w against its own low-pass copy
 xrlp1 w1 wlp1 vss rhigh w=0.5u l=100u b=0
