@@ -95,13 +95,23 @@ foreach code 115 255
       end
     end
   end
+
+  * the two edges of the window: the tail above, the mirror output below
+  let top = @n.xvi.xtail.nsg13_hv_pmos[vds] - @n.xvi.xtail.nsg13_hv_pmos[vdss]
+  let bottom = @n.xvi.xlz.nsg13_hv_nmos[vds] - @n.xvi.xlz.nsg13_hv_nmos[vdss]
   let mmv = 1000 * m
+  let tmv = 1000 * top
+  let bmv = 1000 * bottom
   let vr = v(vref)
   set mres = "$&mmv"
+  set tres = "$&tmv"
+  set bres = "$&bmv"
   set vres = "$&vr"
   destroy $curplot
   setplot $store
   echo "margin{$code}_mv = $mres"
+  echo "tail{$code}_mv = $tres"
+  echo "mirror{$code}_mv = $bres"
   echo "vref{$code}_v = $vres"
 end
 .endc

@@ -27,15 +27,15 @@ xsq ibsq ia itail_i itail_q ibf_i ibf_q idamp_i idamp_q iref_rep ia_gate pd avdd
 
 * tail load as in the VDBA, measured at its source
 vtail avdd tails 0
-xlti itail_i itail_i tails tails sg13_hv_pmos w=240u l=2u ng=12
+xlti itail_i itail_i tails tails sg13_hv_pmos w=80u l=2u ng=4
 
 * other loads
-xltq itail_q itail_q avdd avdd sg13_hv_pmos w=240u l=2u ng=12
-xlfi ibf_i ibf_i avdd avdd sg13_hv_pmos w=92u l=2u ng=4
-xlfq ibf_q ibf_q avdd avdd sg13_hv_pmos w=92u l=2u ng=4
-xldi idamp_i idamp_i avdd avdd sg13_hv_pmos w=10u l=2u
-xldq idamp_q idamp_q avdd avdd sg13_hv_pmos w=10u l=2u
-xlr iref_rep iref_rep avdd avdd sg13_hv_pmos w=7.5u l=4u
+xltq itail_q itail_q avdd avdd sg13_hv_pmos w=80u l=2u ng=4
+xlfi ibf_i ibf_i avdd avdd sg13_hv_pmos w=24u l=2u
+xlfq ibf_q ibf_q avdd avdd sg13_hv_pmos w=24u l=2u
+xldi idamp_i idamp_i avdd avdd sg13_hv_pmos w=48u l=4u
+xldq idamp_q idamp_q avdd avdd sg13_hv_pmos w=48u l=4u
+xlr iref_rep iref_rep avdd avdd sg13_hv_pmos w=5u l=2u
 
 .control
 set num_threads=1

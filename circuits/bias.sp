@@ -6,21 +6,22 @@ xinvp pdb pd avdd avdd sg13_hv_pmos w=2u l=0.5u
 xinvn pdb pd vss vss sg13_hv_nmos w=1u l=0.5u
 
 * upper window edge, avdd less one pair V_SG
-* The pair device carries 4 I_SQ in 30u/4u, so 7.5u/4u at I_SQ sits at the same current density.
-xhi iref_rep iref_rep avdd avdd sg13_hv_pmos w=7.5u l=4u
+* Each pair device carries 3.5 I_SQ in 17.5u/2u, so 5u/2u at I_SQ sits at the same current density.
+xhi iref_rep iref_rep avdd avdd sg13_hv_pmos w=5u l=2u
 
 * lower window edge, one follower V_SG above vss
-* The follower carries 8 I_SQ in 48u/1u, so one 12u finger at 2 I_SQ matches it.
-xmir lo iref_rep avdd avdd sg13_hv_pmos w=15u l=4u ng=2
-xflo vss vss lo lo sg13_hv_pmos w=12u l=1u
+* The follower carries 8 I_SQ in 288u/1u, so six of its 12u fingers at 2 I_SQ match it.
+xmir lo iref_rep avdd avdd sg13_hv_pmos w=10u l=2u ng=2
+xflo vss vss lo lo sg13_hv_pmos w=72u l=1u ng=6
 
-* vref a little above the midpoint
-* The divider is split 168u over 202u because the mirror output limits first at code 255.
-* Its 1.2 uA is small against the replica currents above code 115.
+* vref above the midpoint
+* The divider is split 150u over 220u, so that at code 255 and the slow corner the tail keeps twice the
+* common source's swing and the mirror output keeps 70 mV over the swing at z. Its 1.2 uA adds about
+* 8% to the replica currents at code 255 and more at low codes, where the window is wide.
 xsw top pd iref_rep avdd sg13_hv_pmos w=2u l=0.5u
 * The series switch opens the divider in power-down, when iref_rep is pulled to avdd and vref to vss.
-xrup top vref vss rhigh w=0.5u l=168u
-xrdn vref lo vss rhigh w=0.5u l=202u
+xrup top vref vss rhigh w=0.5u l=150u
+xrdn vref lo vss rhigh w=0.5u l=220u
 xcref vref vss cap_cmim w=18u l=18u
 * About 0.5 pF against 250k, and the two filtered copies in the top level, settle within 1 us of release.
 

@@ -42,7 +42,8 @@ xno so1 sr vss vss sg13_hv_nmos w=80u l=8u ng=8
 
 * difference and output copies, unit 2u/8u
 * Node s carries I3 + I4 - 2 I_A = I_B^2 / (2 I_A). The tail and follower copies take 4 units, which the
-* VDBA mirrors 1:4 to k = 8, so that the mirror inputs burn a quarter of the tail current. Each I_SQ copy takes 2.
+* VDBA mirrors 1:3.5 into the tail (k = 7) and 1:4 into the follower, so that the mirror inputs burn a small
+* part of the current. Each I_SQ copy takes 2.
 xnout s s vss vss sg13_hv_nmos w=2u l=8u
 xoti itail_i s vss vss sg13_hv_nmos w=8u l=8u ng=4
 xotq itail_q s vss vss sg13_hv_nmos w=8u l=8u ng=4
