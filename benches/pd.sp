@@ -19,11 +19,17 @@ meas tran i_sh_dvdd avg i(vdvdd_sh) from=5u to=10u
 let i_off = -(i_off_avdd + i_off_dvdd)*1e6
 let i_shunt = -(i_sh_avdd + i_sh_dvdd)*1e6
 let i_total = i_off
+let i_avdd = -i_off_avdd*1e6
+let i_dvdd = -i_off_dvdd*1e6
 if i_shunt > i_off
   let i_total = i_shunt
+  let i_avdd = -i_sh_avdd*1e6
+  let i_dvdd = -i_sh_dvdd*1e6
 end
 echo "i_off_ua = $&i_off"
 echo "i_shunt_ua = $&i_shunt"
+echo "i_avdd_ua = $&i_avdd"
+echo "i_dvdd_ua = $&i_dvdd"
 echo "i_total_ua = $&i_total"
 .endc
 .end

@@ -39,23 +39,32 @@ tran 2n $&tstop 0 2n
 set numdgt=12
 wrdata tune.txt v(xtop.xdut.w1) v(xtop.xdut.w2) v(xtop.xdut.vctrl)
 
-* over the last 10 us, once the amplitude has settled
+* over the last 10 us, once the amplitude has settled, for the tail, the pair and the mirror
 let late = time ge tlate
-let margin = 10
-foreach dev xvi.xtail xvi.xmp xvi.xmn xvq.xtail xvq.xmp xvq.xmn
+foreach group tail pair mirror
+  let margin_{$group} = 10
+end
+foreach dev xvi.xtail xvq.xtail
   let edge = minimum((@n.xtop.xdut.{$dev}.nsg13_hv_pmos[vds] - @n.xtop.xdut.{$dev}.nsg13_hv_pmos[vdss]) * late + 10 * (1 - late))
-  if edge < margin
-    let margin = edge
-  end
+  let margin_tail = min(margin_tail, edge)
+end
+foreach dev xvi.xmp xvi.xmn xvq.xmp xvq.xmn
+  let edge = minimum((@n.xtop.xdut.{$dev}.nsg13_hv_pmos[vds] - @n.xtop.xdut.{$dev}.nsg13_hv_pmos[vdss]) * late + 10 * (1 - late))
+  let margin_pair = min(margin_pair, edge)
 end
 foreach dev xvi.xld xvi.xlz xvq.xld xvq.xlz
   let edge = minimum((@n.xtop.xdut.{$dev}.nsg13_hv_nmos[vds] - @n.xtop.xdut.{$dev}.nsg13_hv_nmos[vdss]) * late + 10 * (1 - late))
-  if edge < margin
-    let margin = edge
-  end
+  let margin_mirror = min(margin_mirror, edge)
 end
+let margin = min(margin_tail, min(margin_pair, margin_mirror))
 let margin_mv = margin * 1e3
+let tail_mv = margin_tail * 1e3
+let pair_mv = margin_pair * 1e3
+let mirror_mv = margin_mirror * 1e3
 echo "headroom_mv = $&margin_mv"
+echo "headroom_tail_mv = $&tail_mv"
+echo "headroom_pair_mv = $&pair_mv"
+echo "headroom_mirror_mv = $&mirror_mv"
 
 * vctrl's distance to the nearer clamp
 meas tran clamp_low_v avg v(clamp_lo) from=$&tlate to=$&tstop

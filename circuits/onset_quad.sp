@@ -51,9 +51,11 @@ xclp2 wlp2 vss cap_cmim w=40u l=40u
 * phases
 xci w1 wlp1 c0 c0b ibc_i pd_a avdd vss comparator
 xcq w2 wlp2 c1 c1b ibc_q pd_a avdd vss comparator
-xldi c0 c0b ph_raw0 ph_raw2 avdd dvdd vss ls_down
-xldq c1 c1b ph_raw1 ph_raw3 avdd dvdd vss ls_down
-xseq ph_raw0 ph_raw1 ph_raw2 ph_raw3 pd ph0 ph1 ph2 ph3 clk_good dvdd vss sequencer
+* logic domain on its switched rail
+xrail pd pd_a ph0 ph1 ph2 ph3 clk_good pd_seq dvdd dvdd_sw vss logic_rail
+xldi c0 c0b ph_raw0 ph_raw2 avdd dvdd_sw vss ls_down
+xldq c1 c1b ph_raw1 ph_raw3 avdd dvdd_sw vss ls_down
+xseq ph_raw0 ph_raw1 ph_raw2 ph_raw3 pd_seq ph0 ph1 ph2 ph3 clk_good dvdd_sw vss sequencer
 
 * wire estimates
 cw_w1 w1 vss 0.3p

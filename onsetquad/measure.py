@@ -44,6 +44,22 @@ def check_values(values, name="signal"):
     return values
 
 
+def time_average(time, signal, start=None):
+    """Mean over time from start (by default the first point) to the end, by the trapezoidal rule.
+    A simulator crowds its time points around every edge, so a plain mean of the points would weight
+    the spikes far beyond their share of the time."""
+    time = check_time(time)
+    signal = check_values(signal)
+    if signal.shape != time.shape:
+        raise MeasurementError("time and signal differ in length")
+    if start is not None:
+        keep = time >= start
+        time, signal = time[keep], signal[keep]
+    if time.size < 2:
+        raise MeasurementError("fewer than two time points to average over")
+    return float(np.trapezoid(signal, time) / (time[-1] - time[0]))
+
+
 def crossings(time, signal, level, rising=True):
     """Times where the signal crosses the level, interpolated linearly."""
     time = check_time(time)

@@ -67,12 +67,21 @@ def whole_circuit(environment, code):
     name = f"trim_code{code}"
     environment.run(environment.deck("osc", name, {"code": code}, record=True))
     data = measure.load_wrdata(environment.folder / f"{name}.txt", post.OSC_COLUMNS)
-    settle_from = data["time"][-1] - 10e-6
+    time = data["time"]
+    settle_from = time[-1] - 10e-6
     figures = post.oscillation(data, settle_from)
-    late = post.window(data, settle_from)
-    supply = -np.mean(late["i_avdd"]) * environment.vdd - np.mean(late["i_dvdd"]) * environment.dvdd
-    figures["power_mw"] = float(supply * 1e3)
+    avdd = -measure.time_average(time, data["i_avdd"], settle_from)
+    dvdd = -measure.time_average(time, data["i_dvdd"], settle_from)
+    figures["i_avdd_ua"] = avdd * 1e6
+    figures["i_dvdd_ua"] = dvdd * 1e6
     return figures
+
+
+def logic_cells(environment):
+    """dvdd current of the sequencer's standard cells at transistor level, once clk_good is up. The
+    whole-circuit runs model the cells as XSPICE gates, which draw nothing."""
+    figures = environment.run(environment.deck("logic", "trim_logic"))
+    return post.need(figures, "cells_ua")[0]
 
 
 def main():
@@ -80,8 +89,13 @@ def main():
     model, squarer = fit(environment)
     code = model.best_code()
     codes = [code - 1, code, code + 1]
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        cells = pool.submit(logic_cells, environment)
         results = dict(zip(codes, pool.map(lambda c: whole_circuit(environment, c), codes)))
+        cells_ua = cells.result()
+    for figures in results.values():
+        supply = figures["i_avdd_ua"] * environment.vdd + (figures["i_dvdd_ua"] + cells_ua) * environment.dvdd
+        figures["power_mw"] = supply * 1e-3
     best = min(codes, key=lambda c: abs(results[c]["freq_mhz"] - TARGET / 1e6))
     measured = results[code]["freq_mhz"] * 1e6
     (environment.folder / "trim_model.json").write_text(json.dumps(
@@ -96,6 +110,9 @@ def main():
         "model_error_pct": 100 * abs(model.frequency(code) - measured) / measured,
         "thd_pct": max(results[best]["thd_w1_pct"], results[best]["thd_w2_pct"]),
         "power_mw": results[best]["power_mw"],
+        "i_avdd_ua": results[best]["i_avdd_ua"],
+        "i_dvdd_ua": results[best]["i_dvdd_ua"],
+        "cells_ua": cells_ua,
         "amp_mv": results[best]["amp_mv"],
         "sq_k": post.need(squarer, "sq_k")[0],
     })

@@ -17,13 +17,17 @@ def run_code(environment, label):
     figures = environment.run(environment.deck("tune", name, {"code": CODES[label], "tstop": STOP[label]}, record=True))
     data = measure.load_wrdata(environment.folder / f"{name}.txt", ["w1", "w2", "vctrl"])
     found = post.oscillation(data, data["time"][-1] - SETTLED[label])
-    headroom, clamps = post.need(figures, "headroom_mv", "clamp_distance_mv")
+    headroom, tail, pair, mirror, clamps = post.need(
+        figures, "headroom_mv", "headroom_tail_mv", "headroom_pair_mv", "headroom_mirror_mv", "clamp_distance_mv")
     return {
         f"f_{label}_mhz": found["freq_mhz"],
         f"amp_{label}_mv": found["amp_mv"],
         f"vctrl_{label}_v": found["vctrl_v"],
         f"clamp_distance_{label}_mv": clamps,
         f"headroom_{label}_mv": headroom,
+        f"headroom_tail_{label}_mv": tail,
+        f"headroom_pair_{label}_mv": pair,
+        f"headroom_mirror_{label}_mv": mirror,
     }
 
 

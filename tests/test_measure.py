@@ -103,6 +103,26 @@ def test_settling_never_reached_fails():
         measure.settling_time(np.arange(3.0), np.array([1, 1, 3.0]), 1.0, 0.1)
 
 
+def test_time_average_of_unevenly_sampled_supply():
+    data = load("supply_uneven.txt", ["i"])
+    assert measure.time_average(data["time"], data["i"]) == pytest.approx(119e-6, rel=0.01)
+    assert np.mean(data["i"]) > 5 * 119e-6
+
+
+def test_time_average_from_a_start():
+    data = load("supply_uneven.txt", ["i"])
+    late = measure.time_average(data["time"], data["i"], start=2.5e-6)
+    assert late == pytest.approx(119e-6, rel=0.02)
+
+
+def test_time_average_of_too_short_record_fails():
+    data = load("supply_uneven.txt", ["i"])
+    with pytest.raises(MeasurementError):
+        measure.time_average(data["time"], data["i"], start=1.0)
+    with pytest.raises(MeasurementError):
+        measure.time_average(data["time"], data["i"][:-1])
+
+
 def test_missing_file_fails():
     with pytest.raises(MeasurementError):
         load("no_such_record.txt", ["w"])

@@ -71,6 +71,22 @@ def wake_case():
     write("wake_settling.txt", time, signal, good)
 
 
+def supply_case():
+    """A supply current of 100 uA with a 2 mA spike of 5 ns every 500 ns, sampled every 0.1 ns around
+    the spikes and every 10 ns between them, as a simulator crowds its points around each edge. Read as
+    straight lines between the points, the spike is 2 mA for 4.9 ns with 0.1 ns ramps, so the time
+    average is 100 uA + 1.9 mA * 5.0 ns / 500 ns = 119 uA, while the mean of the points is near 1 mA."""
+    period, width = 500e-9, 5e-9
+    times = []
+    for start in np.arange(0, 5e-6, period):
+        times.append(start + np.arange(0, width + 0.05e-9, 0.1e-9))
+        times.append(start + np.arange(width + 10e-9, period - 0.15e-9, 10e-9))
+        times.append([start + period - 0.1e-9])
+    time = np.concatenate(times)
+    current = np.where((time % period) < width - 0.05e-9, 2.0e-3, 100e-6)
+    write("supply_uneven.txt", time, current)
+
+
 def garbled_cases():
     """Records that every measurement must refuse."""
     with open(HERE / "garbled.txt", "w") as handle:
@@ -86,4 +102,5 @@ if __name__ == "__main__":
     sine_cases()
     phase_cases()
     wake_case()
+    supply_case()
     garbled_cases()
