@@ -1,7 +1,7 @@
 # Onset-Quad build: the sequencer for the whole-circuit benches, and the tests
 
 .PHONY: all deps test signoff osc
-all: sequencer
+all: sequencer layout
 
 deps:
 	python3 -m pip install -q -r requirements.txt
@@ -53,3 +53,18 @@ build/rtl/sequencer_cells.sp: build/rtl/sequencer_cells.json scripts/cells_to_sp
 build/rtl/sequencer_xspice.sp: build/rtl/sequencer_cells.json scripts/cells_to_xspice.py scripts/yosys_netlist.py
 	python3 scripts/cells_to_xspice.py $< $@ --top sequencer \
 		--inputs "ph_raw0 ph_raw1 ph_raw2 ph_raw3 pd" --outputs "ph0 ph1 ph2 ph3 clk_good"
+
+# layouts: each Magic Tcl script writes its cell's GDS
+
+MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS = build/layout/squarer.gds
+
+.PHONY: layout layout-rules
+layout: $(LAYOUTS)
+
+# Magic goes on after a Tcl error, so a missing GDS is what tells a failed script.
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	@mkdir -p $(dir $@)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { tail -n 20 build/layout/$*.log; echo "$< wrote no GDS"; exit 1; }
