@@ -68,3 +68,7 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
 	@test -s $@ || { tail -n 20 build/layout/$*.log; echo "$< wrote no GDS"; exit 1; }
+
+# own check of LU.b and the wide-metal spacing rules on the drawn cells
+layout-rules: layout
+	python3 scripts/layout_rules.py $(LAYOUTS)
