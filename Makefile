@@ -59,7 +59,7 @@ build/rtl/sequencer_xspice.sp: build/rtl/sequencer_cells.json scripts/cells_to_x
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS = build/layout/squarer.gds
 
-.PHONY: layout layout-rules
+.PHONY: layout layout-rules layout-png
 layout: $(LAYOUTS)
 
 # Magic goes on after a Tcl error, so a missing GDS is what tells a failed script.
@@ -72,3 +72,9 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 # own check of LU.b and the wide-metal spacing rules on the drawn cells
 layout-rules: layout
 	python3 scripts/layout_rules.py $(LAYOUTS)
+
+# pictures of the drawn cells in doc/, committed
+layout-png: $(LAYOUTS:build/layout/%.gds=doc/%.png)
+
+doc/%.png: build/layout/%.gds scripts/layout_png.py
+	python3 scripts/layout_png.py $< $@
