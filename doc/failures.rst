@@ -234,3 +234,17 @@ where it raises them: the errors have the signs that the amplitude's errors pred
 
 Not fixed yet; freq_trimmed and model_agreement stand in the pending list. The fix follows the
 amplitude's: with the amplitude held near 150 mV at every corner the fit's amplitude is the loop's.
+
+Squarer layout: implant rules at the gate ends and short spines
+----------------------------------------------------------------
+
+The first DRC run of the drawn squarer (``signoff run`` of the squarer configuration, DRC and LVS
+only) gave 68 errors of pSD.i and pSD.i1 and 71 of pSD.j and pSD.j1, one at every gate, and 11 of
+M4.d. The script asked the kit's MOS generator for a gate contact at the top only, so that every
+stub could leave upwards. In that mode the generator draws the gate end without a contact only
+0.22 um from the implant edge, against 0.30 and 0.40 um. The M4.d errors were spines of nets that
+only one channel uses, which came out as a single 0.3 um square of Metal4.
+
+Fix: every device has its gate contacts at both ends, which is the generator's default, and the
+stubs still leave from the top one. Each spine is at least 0.9 um long. The next run had no DRC
+error and matched in LVS.

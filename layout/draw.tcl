@@ -51,22 +51,22 @@ proc kit_cell {kind params} {
     return [dict get $cells $key]
 }
 
-proc mos_params {kind w l nf} {
-    return [list w $w l $l nf $nf guard 1 topc 1 botc 1 conn_gates 1 \
+# Places a MOS with the lower left of its outline at (x, y) and queues a stub for each of its
+# nf + 1 source and drain strips, from the left, for its gates and for its guard ring. One gate
+# net joins the gates in the cell, and a list of nf nets takes each gate out on its own.
+# Returns the outline in place.
+proc fingers {x y kind w l nf strips gates ring} {
+    set joined [expr {[llength $gates] == 1}]
+    set params [list w $w l $l nf $nf guard 1 topc 1 botc 1 conn_gates $joined \
         viasrc 100 viadrn 100 viagate 0 doports 1]
-}
-
-# Places a MOS with the lower left of its outline at (x, y) and queues a stub for every
-# source and drain strip, the gate and the guard ring. Returns the outline in place.
-proc mos {x y kind w l nf drain gate source ring} {
-    lassign [kit_cell $kind [mos_params $kind $w $l $nf]] name outline frame labels
+    lassign [kit_cell $kind $params] name outline frame labels
     lassign $outline ox1 oy1 ox2 oy2
     set dx [expr {$x - $ox1}]
     set dy [expr {$y - $oy1}]
     box values ${dx}um ${dy}um ${dx}um ${dy}um
     getcell $name child 0 0
 
-    # strips alternate drain and source from the left, at the pitch of the first two labels
+    # The cell labels only some strips, so the rest follow at the pitch of the first two.
     if {$nf == 1} {
         lassign [dict get $labels D] x0 ys
         set step [expr {[lindex [dict get $labels S] 0] - $x0}]
@@ -75,17 +75,33 @@ proc mos {x y kind w l nf drain gate source ring} {
         set step [expr {[lindex [dict get $labels S1] 0] - $x0}]
     }
     for {set k 0} {$k <= $nf} {incr k} {
-        set net [expr {$k % 2 ? $source : $drain}]
-        stub [expr {$dx + $x0 + $k * $step}] [expr {$dy + $ys}] $net strip
+        stub [expr {$dx + $x0 + $k * $step}] [expr {$dy + $ys}] [lindex $strips $k] strip
     }
-    lassign [dict get $labels G] gx gy
-    stub [expr {$dx + $gx}] [expr {$dy + $gy}] $gate gate
+    if {$joined} {
+        lassign [dict get $labels G] gx gy
+        stub [expr {$dx + $gx}] [expr {$dy + $gy}] $gates gate
+    } else {
+        for {set k 0} {$k < $nf} {incr k} {
+            lassign [dict get $labels G$k] gx gy
+            stub [expr {$dx + $gx}] [expr {$dy + $gy}] [lindex $gates $k] gate
+        }
+    }
     stub [expr {$dx + [lindex $frame 2]}] [expr {$dy + [lindex $frame 3]}] $ring ring
     return [list $x $y [expr {$x + $ox2 - $ox1}] [expr {$y + $oy2 - $oy1}]]
 }
 
+# A MOS whose strips alternate drain and source from the left.
+proc mos {x y kind w l nf drain gate source ring} {
+    set strips {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend strips [expr {$k % 2 ? $source : $drain}]
+    }
+    return [fingers $x $y $kind $w $l $nf $strips $gate $ring]
+}
+
 # Places devices left to right from x = 0 with their outlines' bottoms at y, then draws the
-# channel above them. An entry "gap N" sets the space before the next device.
+# channel above them. An entry is the arguments of mos, or of fingers after the word fingers,
+# and "gap N" sets the space between the devices that follow.
 proc row {y devices} {
     set x 0
     set gap 1.0
@@ -95,7 +111,11 @@ proc row {y devices} {
             set gap [lindex $entry 1]
             continue
         }
-        lassign [mos $x $y {*}$entry] x1 y1 x2 y2
+        set draw [expr {[lindex $entry 0] eq "fingers" ? "fingers" : "mos"}]
+        if {$draw eq "fingers"} {
+            set entry [lrange $entry 1 end]
+        }
+        lassign [$draw $x $y {*}$entry] x1 y1 x2 y2
         set x [expr {$x2 + $gap}]
         set high [expr {max($high, $y2)}]
     }

@@ -13,7 +13,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
     parser.add_argument("png")
-    parser.add_argument("--pixels", type=int, default=900, help="width and height of the picture")
+    parser.add_argument("--pixels", type=int, default=900, help="width of the picture")
     args = parser.parse_args(argv)
     if not os.path.isfile(args.gds):
         print(f"error: no file {args.gds}")
@@ -29,8 +29,12 @@ def main(argv=None):
     view.load_layout(args.gds, True)
     view.load_layer_props(properties)
     view.max_hier()
-    view.zoom_fit()
-    view.save_image(args.png, args.pixels, args.pixels)
+
+    # the picture takes the cell's own proportions, with a margin of 3% all round
+    extent = view.active_cellview().cell.dbbox().enlarged(0.03 * view.active_cellview().cell.dbbox().width())
+    view.zoom_box(extent)
+    height = round(args.pixels * extent.height() / extent.width())
+    view.save_image(args.png, args.pixels, height)
     return 0
 
 
