@@ -247,4 +247,4 @@ only one channel uses, which came out as a single 0.3 um square of Metal4.
 
 Fix: every device has its gate contacts at both ends, which is the generator's default, and the
 stubs still leave from the top one. Each spine is at least 0.9 um long. The next run had no DRC
-error and matched in LVS.
+error, and LVS matched the schematic once its wire-estimate capacitors were left out.
