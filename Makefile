@@ -57,7 +57,7 @@ build/rtl/sequencer_xspice.sp: build/rtl/sequencer_cells.json scripts/cells_to_x
 # layouts: each Magic Tcl script writes its cell's GDS
 
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS = build/layout/squarer.gds
+LAYOUTS = build/layout/squarer.gds build/layout/vdba.gds
 
 .PHONY: layout layout-rules layout-png
 layout: $(LAYOUTS)

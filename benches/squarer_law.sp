@@ -18,13 +18,13 @@ xsq ib ia itail_i itail_q ibf_i ibf_q idamp_i idamp_q iref_rep ia_gate pd avdd 0
 
 * next stages' input devices, the tail measured at its source
 vtail avdd tails 0
-xlti itail_i itail_i tails tails sg13_hv_pmos w=60u l=2u ng=3
-xltq itail_q itail_q avdd avdd sg13_hv_pmos w=60u l=2u ng=3
+xlti itail_i itail_i tails tails sg13_hv_pmos w=80u l=2u ng=4
+xltq itail_q itail_q avdd avdd sg13_hv_pmos w=80u l=2u ng=4
 xlfi ibf_i ibf_i avdd avdd sg13_hv_pmos w=24u l=2u
 xlfq ibf_q ibf_q avdd avdd sg13_hv_pmos w=24u l=2u
 xldi idamp_i idamp_i avdd avdd sg13_hv_pmos w=48u l=4u
 xldq idamp_q idamp_q avdd avdd sg13_hv_pmos w=48u l=4u
-xlr iref_rep iref_rep avdd avdd sg13_hv_pmos w=7.5u l=4u
+xlr iref_rep iref_rep avdd avdd sg13_hv_pmos w=5u l=2u
 xlia nd ia_gate avdd avdd sg13_hv_pmos w=10u l=10u
 xlnd nd nd 0 0 sg13_hv_nmos w=5u l=5u
 
