@@ -72,8 +72,4 @@ xcpre pre vss cap_cmim w=36.5u l=36.5u
 xspre pre pdb avdd avdd sg13_hv_pmos w=1u l=0.5u
 xsjn vc pdb pre vss sg13_hv_nmos w=2u l=0.5u
 xsjp vc pd pre avdd sg13_hv_pmos w=2u l=0.5u
-
-* wire estimates
-cw_x x vss 20f
-cw_s s vss 30f
 .ends squarer

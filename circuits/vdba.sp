@@ -40,9 +40,4 @@ xput itail pdb avdd avdd sg13_hv_pmos w=2u l=0.5u
 xpuf ibf pdb avdd avdd sg13_hv_pmos w=2u l=0.5u
 xpdz z pd vss vss sg13_hv_nmos w=2u l=0.5u
 xpdw w pd vss vss sg13_hv_nmos w=2u l=0.5u
-
-* wire estimates
-cw_z z vss 30f
-cw_cs cs vss 20f
-cw_dl dl vss 10f
 .ends vdba
