@@ -41,6 +41,11 @@ vz2 z2 0 dc 1.0
 cw1 w1 0 0.3p
 cw2 w2 0 0.3p
 
+* saturation voltages from replicas
+.include $ROOT/benches/vdba_margin.sp
+xmi avdd itail_i xvi.cs vref w2 xvi.dl 0 vdba_margin
+xmq avdd itail_q xvq.cs w1 vref xvq.dl 0 vdba_margin
+
 .control
 set num_threads=1
 setplot new
@@ -85,20 +90,16 @@ foreach code 115 255
   alter vz2 dc = $&z2dc
   op
 
-  * smallest Vds - Vdsat of tail, pair and mirror in both VDBAs
-  let m = 10
-  foreach inst xvi xvq
-    foreach dev xtail.nsg13_hv_pmos xmp.nsg13_hv_pmos xmn.nsg13_hv_pmos xld.nsg13_hv_nmos xlz.nsg13_hv_nmos
-      let cur = @n.{$inst}.{$dev}[vds] - @n.{$inst}.{$dev}[vdss]
-      if cur < m
-        let m = cur
-      end
-    end
-  end
-
-  * the two edges of the window: the tail above, the mirror output below
-  let top = @n.xvi.xtail.nsg13_hv_pmos[vds] - @n.xvi.xtail.nsg13_hv_pmos[vdss]
-  let bottom = @n.xvi.xlz.nsg13_hv_nmos[vds] - @n.xvi.xlz.nsg13_hv_nmos[vdss]
+  * Vds - Vdsat of tail, pair and mirror output in both VDBAs
+  let tail_i = v(avdd) - v(xvi.cs) - @n.xmi.xtail.nsg13_hv_pmos[vdss]
+  let tail_q = v(avdd) - v(xvq.cs) - @n.xmq.xtail.nsg13_hv_pmos[vdss]
+  let pair_i = min(v(xvi.cs) - v(xvi.dl) - @n.xmi.xmp.nsg13_hv_pmos[vdss], v(xvi.cs) - v(z1) - @n.xmi.xmn.nsg13_hv_pmos[vdss])
+  let pair_q = min(v(xvq.cs) - v(xvq.dl) - @n.xmq.xmp.nsg13_hv_pmos[vdss], v(xvq.cs) - v(z2) - @n.xmq.xmn.nsg13_hv_pmos[vdss])
+  let mirror_i = v(z1) - @n.xmi.xlz.nsg13_hv_nmos[vdss]
+  let mirror_q = v(z2) - @n.xmq.xlz.nsg13_hv_nmos[vdss]
+  let top = min(tail_i, tail_q)
+  let bottom = min(mirror_i, mirror_q)
+  let m = min(min(top, bottom), min(pair_i, pair_q))
   let mmv = 1000 * m
   let tmv = 1000 * top
   let bmv = 1000 * bottom

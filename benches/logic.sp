@@ -71,20 +71,24 @@ let dvdd_ua = -i_run * 1e6
 print pd_dvdd_na cells_ua dvdd_ua
 
 * edges of ph_raw0 from the release to clk_good, and phase pulses before clk_good
-* Rising crossings are counted on a 1 ns grid. The levels go to variables first, because linearize
-* starts a plot of its own.
+* Rising crossings are counted on a 1 ns grid. The edge that raises clk_good crosses the grid just
+* after clk_good does, so the edges are counted up to 10 ns past it. The levels go to variables first,
+* because linearize starts a plot of its own.
 set half_v = "$&half"
 set release_v = "$&t_release"
 set good_v = "$&t_good"
+let good_late = t_good + 10e-9
+set late_v = "$&good_late"
 linearize pd ph_raw0 ph0 ph1 ph2 ph3 clk_good dvdd_sw
 let n = length(time) - 1
-let span = (time[1,n] gt $release_v) * (time[1,n] lt $good_v)
+let counted = (time[1,n] gt $release_v) * (time[1,n] lt $late_v)
+let before = (time[1,n] gt $release_v) * (time[1,n] lt $good_v)
 let raw = v(ph_raw0) gt $half_v
-let edges_to_good = n * mean((raw[1,n] gt raw[0,n-1]) * span)
+let edges_to_good = n * mean((raw[1,n] gt raw[0,n-1]) * counted)
 let glitches = 0
 foreach phase ph0 ph1 ph2 ph3
   let high = v({$phase}) gt $half_v
-  let glitches = glitches + n * mean((high[1,n] gt high[0,n-1]) * span)
+  let glitches = glitches + n * mean((high[1,n] gt high[0,n-1]) * before)
 end
 let glitches_before_good = glitches
 print edges_to_good glitches_before_good

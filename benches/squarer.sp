@@ -44,7 +44,6 @@ set store = $curplot
 let ib = vector(256)
 let itail = vector(256)
 let ia = vector(256)
-let loop = vector(256)
 let high = 3.3
 echo "code ib_ua itail_ua" > sq_table.txt
 
@@ -72,14 +71,11 @@ while c < 256
   set v2 = "$&cur"
   let cur = i(via)
   set v3 = "$&cur"
-  let cur = @n.xsq.xm3.nsg13_hv_pmos[ids]
-  set v4 = "$&cur"
   destroy $curplot
   setplot $store
   let ib[c] = $v1
   let itail[c] = $v2
   let ia[c] = $v3
-  let loop[c] = $v4
   let ibu = 1e6 * ib[c]
   let itu = 1e6 * itail[c]
   echo "$&c $&ibu $&itu" >> sq_table.txt
@@ -94,11 +90,9 @@ let err = 100 * abs(y - kfit * x) / (kfit * x)
 let errmax = vecmax(err)
 let err48 = err[0]
 let err115 = err[115 - 48]
-let loopmin = 1e6 * vecmin(loop)
 echo "sq_k = $&kfit"
 echo "sq_err_max_pct = $&errmax"
 echo "sq_err48_pct = $&err48"
 echo "sq_err115_pct = $&err115"
-echo "loop_min_ua = $&loopmin"
 .endc
 .end

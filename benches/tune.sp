@@ -23,16 +23,20 @@ xmhi_c ib_hi nagc_c 0 0 sg13_hv_nmos w=2u l=4u
 xclo vref_c vref_c vref_c ib_lo clamp_lo 0 avdd 0 agc
 xchi vbig_c vbig_c vref_c ib_hi clamp_hi 0 avdd 0 agc
 
+* saturation voltages of both VDBAs from replicas
+.include $ROOT/benches/vdba_margin.sp
+xmi xtop.avdd xtop.xdut.itail_i xtop.xdut.xvi.cs xtop.xdut.vref_i xtop.xdut.w2 xtop.xdut.xvi.dl 0 vdba_margin
+xmq xtop.avdd xtop.xdut.itail_q xtop.xdut.xvq.cs xtop.xdut.w1 xtop.xdut.vref_q xtop.xdut.xvq.dl 0 vdba_margin
+
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 * headroom of the stack: Vds - Vdsat of tail, pair and mirror in both VDBAs
-save v(xtop.xdut.w1) v(xtop.xdut.w2) v(xtop.xdut.vctrl) v(clamp_lo) v(clamp_hi)
-foreach dev xvi.xtail xvi.xmp xvi.xmn xvq.xtail xvq.xmp xvq.xmn
-  save @n.xtop.xdut.{$dev}.nsg13_hv_pmos[vds] @n.xtop.xdut.{$dev}.nsg13_hv_pmos[vdss]
-end
-foreach dev xvi.xld xvi.xlz xvq.xld xvq.xlz
-  save @n.xtop.xdut.{$dev}.nsg13_hv_nmos[vds] @n.xtop.xdut.{$dev}.nsg13_hv_nmos[vdss]
+save v(xtop.xdut.w1) v(xtop.xdut.w2) v(xtop.xdut.vctrl) v(clamp_lo) v(clamp_hi) v(xtop.avdd)
+save v(xtop.xdut.z1) v(xtop.xdut.z2) v(xtop.xdut.xvi.cs) v(xtop.xdut.xvq.cs) v(xtop.xdut.xvi.dl) v(xtop.xdut.xvq.dl)
+foreach side i q
+  save @n.xm{$side}.xtail.nsg13_hv_pmos[vdss] @n.xm{$side}.xmp.nsg13_hv_pmos[vdss]
+  save @n.xm{$side}.xmn.nsg13_hv_pmos[vdss] @n.xm{$side}.xlz.nsg13_hv_nmos[vdss]
 end
 tran 2n $&tstop 0 2n
 * twelve digits, so that time points taken a fraction of a picosecond apart around a gate event print apart
@@ -41,21 +45,26 @@ wrdata tune.txt v(xtop.xdut.w1) v(xtop.xdut.w2) v(xtop.xdut.vctrl)
 
 * over the last 10 us, once the amplitude has settled, for the tail, the pair and the mirror
 let late = time ge tlate
-foreach group tail pair mirror
-  let margin_{$group} = 10
-end
-foreach dev xvi.xtail xvq.xtail
-  let edge = minimum((@n.xtop.xdut.{$dev}.nsg13_hv_pmos[vds] - @n.xtop.xdut.{$dev}.nsg13_hv_pmos[vdss]) * late + 10 * (1 - late))
-  let margin_tail = min(margin_tail, edge)
-end
-foreach dev xvi.xmp xvi.xmn xvq.xmp xvq.xmn
-  let edge = minimum((@n.xtop.xdut.{$dev}.nsg13_hv_pmos[vds] - @n.xtop.xdut.{$dev}.nsg13_hv_pmos[vdss]) * late + 10 * (1 - late))
-  let margin_pair = min(margin_pair, edge)
-end
-foreach dev xvi.xld xvi.xlz xvq.xld xvq.xlz
-  let edge = minimum((@n.xtop.xdut.{$dev}.nsg13_hv_nmos[vds] - @n.xtop.xdut.{$dev}.nsg13_hv_nmos[vdss]) * late + 10 * (1 - late))
-  let margin_mirror = min(margin_mirror, edge)
-end
+let margin_tail = 10
+let margin_pair = 10
+let margin_mirror = 10
+let cs = v(xtop.xdut.xvi.cs)
+let tail = (v(xtop.avdd) - cs - @n.xmi.xtail.nsg13_hv_pmos[vdss]) * late + 10 * (1 - late)
+let pair_p = (cs - v(xtop.xdut.xvi.dl) - @n.xmi.xmp.nsg13_hv_pmos[vdss]) * late + 10 * (1 - late)
+let pair_n = (cs - v(xtop.xdut.z1) - @n.xmi.xmn.nsg13_hv_pmos[vdss]) * late + 10 * (1 - late)
+let mirror = (v(xtop.xdut.z1) - @n.xmi.xlz.nsg13_hv_nmos[vdss]) * late + 10 * (1 - late)
+let margin_tail = min(margin_tail, minimum(tail))
+let margin_pair = min(margin_pair, min(minimum(pair_p), minimum(pair_n)))
+let margin_mirror = min(margin_mirror, minimum(mirror))
+
+let cs = v(xtop.xdut.xvq.cs)
+let tail = (v(xtop.avdd) - cs - @n.xmq.xtail.nsg13_hv_pmos[vdss]) * late + 10 * (1 - late)
+let pair_p = (cs - v(xtop.xdut.xvq.dl) - @n.xmq.xmp.nsg13_hv_pmos[vdss]) * late + 10 * (1 - late)
+let pair_n = (cs - v(xtop.xdut.z2) - @n.xmq.xmn.nsg13_hv_pmos[vdss]) * late + 10 * (1 - late)
+let mirror = (v(xtop.xdut.z2) - @n.xmq.xlz.nsg13_hv_nmos[vdss]) * late + 10 * (1 - late)
+let margin_tail = min(margin_tail, minimum(tail))
+let margin_pair = min(margin_pair, min(minimum(pair_p), minimum(pair_n)))
+let margin_mirror = min(margin_mirror, minimum(mirror))
 let margin = min(margin_tail, min(margin_pair, margin_mirror))
 let margin_mv = margin * 1e3
 let tail_mv = margin_tail * 1e3

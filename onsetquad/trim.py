@@ -1,10 +1,14 @@
 """The trim search of one corner: block benches, the fitted frequency model, and the transistors.
 
-The DAC, squarer and VDBA block benches run first. Their figures give the frequency model
-f(code) = g_m(code) a_f / (2 pi C_z), with g_m the VDBA's describing-function transconductance at
-2 MHz and the set amplitude, scaled with the square root of the squarer's tail current from code to
-code, a_f the follower's gain and C_z the capacitance at z. The model chooses the code nearest
-2.00 MHz, and the whole circuit then runs at that code and both neighbours."""
+The squarer bench gives the tail current over all codes. The resonator bench runs the two VDBAs in
+their loop, with the damping, the AGC and the loads on w, at codes 48, 115 and 255, and gives the
+frequency at which the AGC settles them. An open-loop bench of one integrator cannot stand in: the
+damping and AGC kick the shared vref by an amount that depends on vctrl, and the loop's frequency
+moves by about 8% for 100 mV of vctrl, so the integrators must settle their own balance. Between the
+fitted codes the model follows the square root of the squarer's tail current,
+f(code) = g(code) sqrt(I_tail(code)), with g interpolated over the code. The model chooses the code
+nearest 2.00 MHz, and the whole circuit then runs at that code and both neighbours, while the
+resonator runs once more at that code to give the fit's own error."""
 
 import json
 import math
@@ -17,31 +21,36 @@ from onsetquad import measure, post
 from onsetquad.spice import Environment
 
 TARGET = 2.0e6
-FIT_CODE = 115
+FIT_CODES = (48, 115, 255)
+# run length and measured cycles: the AGC settles slower at low codes, where a cycle is longer
+RESONATOR_RUNS = {48: ("30u", 6), 115: ("16u", 8), 255: ("12u", 8)}
 
 
 class FrequencyModel:
     """f(code) from the block benches of one corner."""
 
-    def __init__(self, codes, tail_currents, gm_df, tail_at_fit, follower_gain, capacitance):
+    def __init__(self, codes, tail_currents, fit_codes, fit_frequencies):
         self.codes = np.asarray(codes, dtype=float)
         self.tail = np.asarray(tail_currents, dtype=float)
-        self.gm_df = gm_df
-        self.tail_at_fit = tail_at_fit
-        self.follower_gain = follower_gain
-        self.capacitance = capacitance
+        if np.any(self.tail[48:] <= 0):
+            raise measure.MeasurementError("the squarer gives no tail current above code 48")
+        self.fit_codes = np.asarray(fit_codes, dtype=float)
+        self.fit_frequencies = np.asarray(fit_frequencies, dtype=float)
+        self.scale = self.fit_frequencies / np.sqrt([self.tail_at(c) for c in fit_codes])
+
+    def tail_at(self, code):
+        return float(np.interp(code, self.codes, self.tail))
 
     def frequency(self, code):
-        tail = np.interp(code, self.codes, self.tail)
-        gm = self.gm_df * math.sqrt(max(tail, 0.0) / self.tail_at_fit)
-        return gm * self.follower_gain / (2 * math.pi * self.capacitance)
+        scale = np.interp(code, self.fit_codes, self.scale)
+        return float(scale * math.sqrt(max(self.tail_at(code), 0.0)))
 
     def best_code(self, target=TARGET):
         return min(range(1, 255), key=lambda code: abs(self.frequency(code) - target))
 
     def parameters(self):
-        return {"gm_df_s": self.gm_df, "tail_at_fit_a": self.tail_at_fit,
-                "follower_gain": self.follower_gain, "capacitance_f": self.capacitance}
+        return {"fit_codes": self.fit_codes.tolist(), "fit_mhz": (self.fit_frequencies / 1e6).tolist(),
+                "scale": self.scale.tolist()}
 
 
 def read_table(path):
@@ -54,13 +63,23 @@ def read_table(path):
     return table
 
 
+def resonator(environment, code):
+    """Frequency and amplitude at which the resonator bench settles at a code."""
+    tstop, cycles = RESONATOR_RUNS.get(code, RESONATOR_RUNS[115])
+    figures = environment.run(environment.deck(
+        "resonator", f"trim_resonator{code}", {"code": code, "tstop": tstop, "cycles": cycles}))
+    frequency, amplitude = post.need(figures, "f_osc_mhz", "amp_mv")
+    return frequency * 1e6, amplitude * 1e-3
+
+
 def fit(environment):
-    squarer = environment.run(environment.deck("squarer", "trim_squarer"))
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        squarer_run = pool.submit(environment.run, environment.deck("squarer", "trim_squarer"))
+        found = list(pool.map(lambda code: resonator(environment, code), FIT_CODES))
+        squarer = squarer_run.result()
     table = read_table(environment.folder / "sq_table.txt")
-    vdba = environment.run(environment.deck("vdba_gm", "trim_vdba", {"code": FIT_CODE}))
-    gm, capacitance, gain, tail = post.need(vdba, "gm_df_us", "cz_pf", "af_gain", "itail_ua")
-    model = FrequencyModel(table[:, 0], table[:, 2] * 1e-6, gm * 1e-6, tail * 1e-6, gain, capacitance * 1e-12)
-    return model, squarer
+    model = FrequencyModel(table[:, 0], table[:, 2] * 1e-6, FIT_CODES, [f for f, _ in found])
+    return model, squarer, dict(zip(FIT_CODES, found))
 
 
 def whole_circuit(environment, code):
@@ -86,28 +105,31 @@ def logic_cells(environment):
 
 def main():
     environment = Environment()
-    model, squarer = fit(environment)
+    model, squarer, fitted = fit(environment)
     code = model.best_code()
     codes = [code - 1, code, code + 1]
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    with ThreadPoolExecutor(max_workers=5) as pool:
         cells = pool.submit(logic_cells, environment)
+        check = pool.submit(resonator, environment, code)
         results = dict(zip(codes, pool.map(lambda c: whole_circuit(environment, c), codes)))
-        cells_ua = cells.result()
+        cells_ua, (bench_hz, _) = cells.result(), check.result()
     for figures in results.values():
         supply = figures["i_avdd_ua"] * environment.vdd + (figures["i_dvdd_ua"] + cells_ua) * environment.dvdd
         figures["power_mw"] = supply * 1e-3
     best = min(codes, key=lambda c: abs(results[c]["freq_mhz"] - TARGET / 1e6))
     measured = results[code]["freq_mhz"] * 1e6
     (environment.folder / "trim_model.json").write_text(json.dumps(
-        {"parameters": model.parameters(), "code": code, "best": best,
-         "model_mhz": {c: model.frequency(c) / 1e6 for c in codes},
-         "transistors": results}, indent=1))
+        {"parameters": model.parameters(), "resonator": {c: [f / 1e6, a * 1e3] for c, (f, a) in fitted.items()},
+         "code": code, "best": best, "model_mhz": {c: model.frequency(c) / 1e6 for c in codes},
+         "bench_mhz": bench_hz / 1e6, "transistors": results}, indent=1))
     post.print_figures({
         "code": code,
         "best_code": best,
         "freq_mhz": results[best]["freq_mhz"],
         "model_mhz": model.frequency(code) / 1e6,
         "model_error_pct": 100 * abs(model.frequency(code) - measured) / measured,
+        "fit_error_pct": 100 * abs(model.frequency(code) - bench_hz) / bench_hz,
+        "fit_amp_mv": fitted[115][1] * 1e3,
         "thd_pct": max(results[best]["thd_w1_pct"], results[best]["thd_w2_pct"]),
         "power_mw": results[best]["power_mw"],
         "i_avdd_ua": results[best]["i_avdd_ua"],
