@@ -1,7 +1,7 @@
 # Onset-Quad build: the sequencer for the whole-circuit benches, and the tests
 
 .PHONY: all deps test signoff osc
-all: sequencer layout
+all: sequencer layout extracted
 
 deps:
 	python3 -m pip install -q -r requirements.txt
@@ -69,6 +69,16 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
 	@test -s $@ || { tail -n 20 build/layout/$*.log; echo "$< wrote no GDS"; exit 1; }
 
+# extracted netlists of the drawn cells, their parallel fingers merged for the whole-circuit runs
+EXTRACTED = build/extracted/squarer_merged.spice build/extracted/vdba_merged.spice
+
+.PHONY: extracted
+extracted: $(EXTRACTED)
+
+build/extracted/%_merged.spice: build/layout/%.gds circuits/%.sp signoff/%.toml scripts/merge_fingers.py
+	signoff extract signoff/$*.toml $*
+	python3 scripts/merge_fingers.py build/extracted/$*.spice $@
+
 # own check of LU.b and the wide-metal spacing rules on the drawn cells
 layout-rules: layout
 	python3 scripts/layout_rules.py $(LAYOUTS)
@@ -78,3 +88,15 @@ layout-png: $(LAYOUTS:build/layout/%.gds=doc/%.png)
 
 doc/%.png: build/layout/%.gds scripts/layout_png.py
 	python3 scripts/layout_png.py $< $@
+
+# corner crossings: each block's shortest bench once at the crossings of the specification's ranges,
+# outside the sign-off; doc/crossings.rst is written from the run
+CROSSING_BENCHES = dac_bits squarer headroom vdba_gm damp agc agc_loop comparator level logic pd
+CROSSING_CORNERS = ss_cold,ff_hot_3v0,ss_bcs,ff_wcs
+
+.PHONY: crossings
+crossings: all
+	@mkdir -p build/crossings
+	signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+		--out build/crossings/sim -j 4 | tee build/crossings/run.txt
+	python3 scripts/crossings_table.py build/crossings/run.txt doc/crossings_table.rst

@@ -59,7 +59,8 @@ meas tran t_good when v(clk_good)=$&half rise=1
 let rail_rise_ns = (t_rail - t_release) * 1e9
 let reset_hold_ns = (t_reset_end - t_release) * 1e9
 let t_good_us = (t_good - t_release) * 1e6
-print rail_rise_ns reset_hold_ns t_good_us
+let reset_margin_ns = reset_hold_ns - rail_rise_ns
+print rail_rise_ns reset_hold_ns reset_margin_ns t_good_us
 
 * dvdd current in power-down, and of the cells and the whole domain once running
 meas tran i_off avg i(vdvdd) from=0.5u to=0.95u

@@ -1,9 +1,9 @@
 * resonator: the two VDBAs in their loop with damping, AGC and the loads on w, from a power-down release
 .param code=115
 .param tstop=16u
-.param cycles=8
+.param window=4u
 .csparam tstop={tstop}
-.csparam cycles={cycles}
+.csparam window={window}
 
 vavdd avdd 0 {vdd}
 
@@ -69,28 +69,28 @@ cw_w2 w2 0 0.3p
 cw_vref vref 0 0.2p
 cw_vctrl vctrl 0 0.1p
 
-.option method=gear reltol=1e-4
+* A looser tolerance than the sign-off's default halves the run, and moved neither the frequency nor the
+* amplitude by more than 0.01% in a run at both settings.
+.option method=gear reltol=1e-3
 .control
 set num_threads=1
 save w1 w2 vref vctrl
 tran 2n $&tstop 0 2n
 
-* frequency and amplitude over the last cycles, once the AGC has settled
-meas tran t_first when v(w1)=v(vref) rise=2
-meas tran t_second when v(w1)=v(vref) rise=3
-let period = t_second - t_first
-let start = tstop - (cycles + 1.5) * period
+* frequency and amplitude over the whole cycles of the last window, once the AGC has settled
+let start = tstop - window
 set start_v = "$&start"
 meas tran t_a when v(w1)=v(vref) rise=1 td=$start_v
-let middle = t_a + period / 2
-set middle_v = "$&middle"
-set cycles_v = "$&cycles"
-meas tran t_b when v(w1)=v(vref) rise=$cycles_v td=$middle_v
+meas tran t_next when v(w1)=v(vref) rise=2 td=$start_v
+let cycles = floor((tstop - t_a) / (t_next - t_a) - 0.5)
+let rise_last = cycles + 1
+set last_v = "$&rise_last"
+meas tran t_b when v(w1)=v(vref) rise=$last_v td=$start_v
 let f_osc_mhz = cycles / (t_b - t_a) / 1e6
 meas tran w_max max v(w1) from=$&t_a to=$&t_b
 meas tran w_min min v(w1) from=$&t_a to=$&t_b
 meas tran vctrl_v avg v(vctrl) from=$&t_a to=$&t_b
 let amp_mv = (w_max - w_min) / 2 * 1e3
-print f_osc_mhz amp_mv vctrl_v
+print cycles f_osc_mhz amp_mv vctrl_v
 .endc
 .end

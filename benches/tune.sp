@@ -28,7 +28,8 @@ xchi vbig_c vbig_c vref_c ib_hi clamp_hi 0 avdd 0 agc
 xmi xtop.avdd xtop.xdut.itail_i xtop.xdut.xvi.cs xtop.xdut.vref_i xtop.xdut.w2 xtop.xdut.xvi.dl 0 vdba_margin
 xmq xtop.avdd xtop.xdut.itail_q xtop.xdut.xvq.cs xtop.xdut.w1 xtop.xdut.vref_q xtop.xdut.xvq.dl 0 vdba_margin
 
-.option method=gear reltol=1e-4
+* reltol as in the whole-circuit decks osc and wake, which were run at both settings
+.option method=gear reltol=1e-3
 .control
 set num_threads=1
 * headroom of the stack: Vds - Vdsat of tail, pair and mirror in both VDBAs

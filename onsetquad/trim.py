@@ -22,8 +22,9 @@ from onsetquad.spice import Environment
 
 TARGET = 2.0e6
 FIT_CODES = (48, 115, 255)
-# run length and measured cycles: the AGC settles slower at low codes, where a cycle is longer
-RESONATOR_RUNS = {48: ("30u", 6), 115: ("16u", 8), 255: ("12u", 8)}
+# run length and measured window: the AGC settles slower at low codes, where a cycle is longer
+RESONATOR_RUNS = {48: ("30u", "10u"), 115: ("16u", "5u"), 255: ("24u", "3u")}
+TRIM_STOP = "20u"
 
 
 class FrequencyModel:
@@ -65,9 +66,9 @@ def read_table(path):
 
 def resonator(environment, code):
     """Frequency and amplitude at which the resonator bench settles at a code."""
-    tstop, cycles = RESONATOR_RUNS.get(code, RESONATOR_RUNS[115])
+    tstop, window = RESONATOR_RUNS.get(code, RESONATOR_RUNS[115])
     figures = environment.run(environment.deck(
-        "resonator", f"trim_resonator{code}", {"code": code, "tstop": tstop, "cycles": cycles}))
+        "resonator", f"trim_resonator{code}", {"code": code, "tstop": tstop, "window": window}))
     frequency, amplitude = post.need(figures, "f_osc_mhz", "amp_mv")
     return frequency * 1e6, amplitude * 1e-3
 
@@ -83,11 +84,13 @@ def fit(environment):
 
 
 def whole_circuit(environment, code):
+    """Figures of the whole circuit at a code. The run stops before clk_good, because the frequency,
+    amplitude, THD and supply current need only the settled sines; the figures take its last 6 us."""
     name = f"trim_code{code}"
-    environment.run(environment.deck("osc", name, {"code": code}, record=True))
+    environment.run(environment.deck("osc", name, {"code": code, "tstop": TRIM_STOP}, record=True))
     data = measure.load_wrdata(environment.folder / f"{name}.txt", post.OSC_COLUMNS)
     time = data["time"]
-    settle_from = time[-1] - 10e-6
+    settle_from = time[-1] - 6e-6
     figures = post.oscillation(data, settle_from)
     avdd = -measure.time_average(time, data["i_avdd"], settle_from)
     dvdd = -measure.time_average(time, data["i_dvdd"], settle_from)
