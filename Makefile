@@ -91,7 +91,7 @@ doc/%.png: build/layout/%.gds scripts/layout_png.py
 
 # corner crossings: each block's shortest bench once at the crossings of the specification's ranges,
 # outside the sign-off; doc/crossings.rst is written from the run
-CROSSING_BENCHES = dac_bits squarer headroom vdba_gm damp agc agc_loop comparator level logic pd
+CROSSING_BENCHES = dac_bits squarer headroom vdba_gm damp agc agc_loop comparator level logic pd dc
 CROSSING_CORNERS = ss_cold,ff_hot_3v0,ss_bcs,ff_wcs
 
 .PHONY: crossings

@@ -20,16 +20,17 @@ stays in the pending list of the sign-off until the bench exists.
        stops rising above code 151 and f(255) stays below 2.7 MHz.
      - breaks tune_top and monotonic
      - I_B at code 255 at most 1.2 I_A, with a copy gain of about 8 into each tail.
-     - ``squarer`` block bench (codes 0 to 255: sq_err_max_pct, loop_min_ua) and the ``tune`` bench
-       at typical.
+     - ``squarer`` block bench (codes 0 to 255: sq_err_max_pct against the fitted square law, which
+       a cut-off branch would break) and the ``tune`` bench at every corner. The smallest loop current
+       needs a probe of a device, which the extracted squarer no longer has, so it is not printed.
    * - R2
      - The model misses the pair's compression at 150 mV, so the best neighbour lands at 1.973 MHz at
        the slow corner.
      - breaks freq_trimmed
      - Fit g_m as a describing function at 2 MHz and the set amplitude, with the follower's gain and
        phase; the fit's own error at most 0.7%.
-     - ``vdba_gm`` block bench (gm_df_us against gm_ss_us) and the ``trim`` command, which prints
-       model_error_pct at every corner.
+     - The ``trim`` command, which prints model_error_pct and fit_error_pct at every corner. Its model
+       is fitted from the ``resonator`` bench at the amplitude that the AGC settles there (see R14).
    * - R3
      - With vctrl held at a rail in power-down, the AGC winds up and the amplitude settles only after
        20 to 42 us.
@@ -54,9 +55,11 @@ stays in the pending list of the sign-off until the bench exists.
      - breaks tune_top
      - Tail 0.12 V, mirror 0.15 V and follower 0.2 V of overdrive at the 2 MHz code, and vref from a
        replica fed by a squarer copy.
-     - ``headroom`` block bench (margin115_mv, margin255_mv) and the ``tune`` bench (headroom_top_mv,
-       the smallest Vds - Vdsat of the tail, pair and mirror devices of both VDBAs over the settled
-       cycles at code 255, and headroom_bottom_mv at code 48).
+     - The ``tune`` bench at every corner (headroom_top_mv, the smallest Vds - Vdsat of the tail, pair
+       and mirror devices of both VDBAs over the settled cycles at code 255, held at least 0 by the
+       project row headroom_top; headroom_bottom_mv at code 48). The ``headroom`` block bench prints
+       the window at codes 115 and 255 with w held at vref; it runs outside CI, in ``make
+       crossings`` and by hand.
    * - R7
      - The quadrature budget left out the mirror load's offset, a systematic offset and vref's
        impedance, about 4.1 degrees at mean plus 3 sigma.

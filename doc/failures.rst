@@ -248,3 +248,83 @@ only one channel uses, which came out as a single 0.3 um square of Metal4.
 Fix: every device has its gate contacts at both ends, which is the generator's default, and the
 stubs still leave from the top one. Each spine is at least 0.9 um long. The next run had no DRC
 error, and LVS matched the schematic once its wire-estimate capacitors were left out.
+
+VDBA stack without a window at code 255 at the slow corner
+-----------------------------------------------------------
+
+The first full sign-off run gave headroom_top_mv of -46 mV at the slow corner: a device of the VDBAs
+left saturation over part of every cycle at code 255. The ``headroom`` block bench at the slow
+corner, with w held at vref, put the window at 140 mV (26 mV of Vds - Vdsat at the tail, 114 mV at
+the mirror output), while the signal needs about 240 mV of it: half the amplitude at the common
+source and the whole swing of z. At code 255 the pair's V_SG had grown to 1.45 V, the follower's to
+0.97 V, and the mirror and tail took 0.27 and 0.18 V of Vdsat.
+
+Fix: the tail mirrors 1:3.5 into 280u/2u and the pair grew to 17.5u/2u, which keeps g_m at the 2 MHz
+code while its overdrive falls from 0.38 to 0.32 V. The mirror load went to 40u/2u and the follower
+to 288u/1u. The vref replica in the bias block was still sized for an older pair and follower (its
+follower replica ran at three times the follower's current density), so it now runs at the pair's
+and the follower's own densities, and the divider is split 150u over 220u. The ``headroom`` bench
+then gave a window of 383 mV at code 255 and the slow corner (145 mV at the tail, 239 mV at the
+mirror output), and ``tune`` at the slow corner on the schematic gave headroom_top_mv of +26 mV with
+f(255) at 4.377 MHz.
+
+Device probes failed on the extracted cells
+-------------------------------------------
+
+Once the squarer and the VDBA were simulated from their extracted netlists, ``headroom`` and
+``tune`` stopped on "no such device n.xvi.xtail", and ``squarer`` on its probe of the loop device
+xm3: the extracted netlists name their devices anew. The benches now read Vdsat from replica
+devices of the tail, pair and mirror in the bench (benches/vdba_margin.sp), whose gates and sources
+copy the real devices' nets through controlled sources; at tt the replicas gave the same margins as
+the devices within 1 mV. The squarer bench no longer prints the smallest loop current, which only
+a probe of a device can give.
+
+Logic bench stopped at the reset release
+----------------------------------------
+
+The first ``logic`` runs, with the sequencer's standard cells at transistor level on the switched
+rail, stopped with "timestep too small" at the release of the sequencer's reset (1.14 us at tt,
+1.23 us at the slow corner) and at the first phase edge at the fast corner. The message named the
+node pd, but the stop did not move when pd's loads were moved to another net, and it came and went
+with changes of a few ohms at the header, so it is a step that the truncation error control of the
+PSP models cannot take. A maximum step of 0.5 ns still stopped at the slow corner.
+
+Fix: the deck holds the truncation error tighter (trtol=1 against ngspice's 7), which ran through
+at every corner. The same runs showed the down-shifters coming up on the rail with both inputs low
+and their latch left half way, so the bench's comparator outputs hold out low and outb high in
+power-down, as the comparators must, and a run then counted 32 edges to clk_good with no pulse on
+ph[3:0] before it.
+
+Model from one integrator missed the loop by 11%
+-------------------------------------------------
+
+The model's first refit drove one VDBA, with the loop's loads on w and its damping at a fixed vctrl,
+and took the loop's frequency as the drive frequency times the ratio of w to n. At tt and code 115 it
+gave 2.138 MHz, while ``osc`` ran at 1.915 MHz. A run of the same bench with its two integrators
+closed into a loop, with the AGC on vctrl, ran at 1.914 MHz, so the integrators and their loads were
+right and the open-loop reading was not. The integrator's gain at 2 MHz moved from 1.068 to 0.956 as
+the bench's vctrl went from 1.10 to 1.25 V, with the damping blocks' references on a separate stiff
+copy of vref as well, so the loop's frequency depends on where the AGC settles vctrl (about 7% for
+100 mV at tt), and only the closed loop finds that point. This is the part of the first build's model
+error that the pair's compression did not explain: the first model was fitted with vctrl held at the
+damping's zero, and the loop settles away from it by a different amount at each corner.
+
+Fix: the trim fits its model from the ``resonator`` bench, which runs the two VDBAs in their loop
+with the damping, the AGC, the comparators and the wire loads, at codes 48, 115 and 255, and checks
+the fit at its own code. At tt the resonator ran at 1.915 MHz at code 115 and 2.008 MHz at code 120,
+where ``osc`` gave 1.915 and 2.009 MHz.
+
+Whole-circuit runs too slow for CI
+----------------------------------
+
+With the squarer and the VDBAs from Magic's extraction, one ``osc`` run at tt took about 17 CPU
+minutes for 36 us, and the sign-off runs about 45 such runs. Magic writes every finger as a device of
+its own, so the two drawn cells held 280 of the 387 transistors of the circuit.
+
+Fix: scripts/merge_fingers.py merges the parallel fingers of each device in the extracted netlists
+(280 transistors become 77, with the junction areas summed and every parasitic capacitor kept), and
+the models configuration simulates those netlists. The whole-circuit decks run at reltol=1e-3, which
+moved the frequency, amplitude and THD of ``osc`` at tt by under 0.01% and its quadrature by 0.013
+degree against 1e-4, and ``osc`` stops at 27 us, 7.5 us after clk_good. The same run then took
+4.3 CPU minutes, with the frequency and amplitude within 0.1% of the first run's and the quadrature
+0.02 degree away.

@@ -10,6 +10,8 @@ from onsetquad.measure import MeasurementError
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 STEPS_LIMIT = 4000000
+STDCELL_SPICE = (pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+                 / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
 
 class Environment:
@@ -31,9 +33,9 @@ class Environment:
         lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {kit / name}" for name in OSDI]
         (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
-    def deck(self, bench, name, params=None, record=None):
-        """A runnable copy of benches/BENCH.sp on this corner, with some .param lines replaced and
-        its record BENCH.txt renamed to NAME.txt."""
+    def deck(self, bench, name, params=None, record=None, includes=()):
+        """A runnable copy of benches/BENCH.sp on this corner, with some .param lines replaced, its
+        record BENCH.txt renamed to NAME.txt, and more netlists included after the cells."""
         text = (ROOT / "benches" / f"{bench}.sp").read_text()
         title, _, body = text.partition("\n")
         body = body.replace("$ROOT", str(ROOT))
@@ -44,7 +46,8 @@ class Environment:
             if count != 1:
                 raise MeasurementError(f"{bench}: no single .param {key} to set")
         path = self.folder / f"{name}.sp"
-        path.write_text(f"{title}\n.include {self.header}\n.include {self.netlist}\n{body}")
+        extra = "".join(f".include {include}\n" for include in includes)
+        path.write_text(f"{title}\n.include {self.header}\n.include {self.netlist}\n{extra}{body}")
         return path
 
     def run(self, deck):

@@ -18,7 +18,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from onsetquad import measure, post
-from onsetquad.spice import Environment
+from onsetquad.spice import STDCELL_SPICE, Environment
 
 TARGET = 2.0e6
 FIT_CODES = (48, 115, 255)
@@ -102,7 +102,9 @@ def whole_circuit(environment, code):
 def logic_cells(environment):
     """dvdd current of the sequencer's standard cells at transistor level, once clk_good is up. The
     whole-circuit runs model the cells as XSPICE gates, which draw nothing."""
-    figures = environment.run(environment.deck("logic", "trim_logic"))
+    if not STDCELL_SPICE.is_file():
+        raise measure.MeasurementError(f"{STDCELL_SPICE} is missing")
+    figures = environment.run(environment.deck("logic", "trim_logic", includes=[STDCELL_SPICE]))
     return post.need(figures, "cells_ua")[0]
 
 

@@ -18,6 +18,7 @@ FIGURES = {
     "level": ["lsu_delay_ns", "lsd_delay_ns", "ls_static_na"],
     "logic": ["edges_to_good", "glitches_before_good", "reset_margin_ns", "rail_rise_ns"],
     "pd": ["i_avdd_ua", "i_dvdd_ua", "i_total_ua"],
+    "dc": ["w1_offset_mv", "w2_offset_mv", "vref_v"],
 }
 LINE = re.compile(r"^(\w+) (\w+)(?: [^:]*)?: (.*)$")
 
