@@ -97,5 +97,76 @@ stays in the pending list of the sign-off until the bench exists.
        f(255) of 4.31 MHz at tt, 4.26 MHz at the slow corner and 4.10 MHz at the fast corner, and f(48)
        of 0.66, 0.69 and 0.61 MHz, all met. In the same run headroom_top_mv is -46 mV at the slow
        corner: a device of the VDBAs leaves saturation over part
-       of the cycle at code 255, although f(255) still rises past 4 MHz. The fit at several codes
-       stands in the pending list with the model.
+       of the cycle at code 255, although f(255) still rises past 4 MHz. The VDBA was resized for it
+       (R6 and the failure notes), and the project row headroom_top now holds headroom_top_mv at
+       least 0 at every corner. The trim's model is fitted at codes 48, 115 and 255 (R14).
+   * - R11
+     - A replica of one detector cell at V_R cannot balance two quadrature cells, so the set point
+       lands near 410 mV, or at sqrt(2) V_R with a doubled mirror.
+     - breaks amplitude at every corner
+     - The replica side carries two cells' zero-signal current, V_R comes from an avdd divider set
+       about 3% high, and the output mirrors have low-voltage cascodes.
+     - ``agc`` block bench (amp_set_mv at every corner, and at 3.0 and 3.6 V by ``signoff sim
+       --at``); ``osc`` amp_mv at every corner (row amplitude).
+   * - R12
+     - The amplitude loop is type 2 with its zero and ripple pole 4.9 apart, and rhigh's temperature
+       coefficient moves the zero, so the phase margin is 45, 42 and 31 degrees at tt, slow and fast;
+       agc_loop typed its operating point and left vctrl unloaded.
+     - breaks agc_stability, risks agc_settling
+     - Zero resistor of rppd, zero and ripple pole placed for the crossover at every corner;
+       agc_loop loads vctrl with both damping blocks and takes its operating point from the
+       transistor blocks in its own deck.
+     - ``agc_loop`` pm_deg at every corner (locked row agc_stability); ``wake`` amp_settle_us.
+   * - R13
+     - The 2.15 degrees of quadrature error at tt are systematic and lie after the resonator, in
+       the rise paths of out and outb, which the old skew row did not compare.
+     - breaks quadrature_mismatch
+     - Matched rise paths of out and outb, a skew row on out's rise against outb's rise, damping and
+       AGC on their own filtered copies of vref, and osc printing each part of the error.
+     - ``osc`` (quad_error_deg with the sines' own error and each phase's delay) at every corner and
+       over 20 samples; ``comparator`` cmp_skew_ns (row comparator_skew); ``make quadrature-split``,
+       recorded in doc/quadrature.rst.
+   * - R14
+     - The model missed the fast corner by 3.2%, of which the pair's compression explains 1.1%;
+       vdba_gm drove w's load as a plain capacitance and saw no kick on vref.
+     - breaks freq_trimmed at fast and the 0.7% fit budget
+     - The rest was found to be the loop's dependence on where the AGC settles vctrl (about 7% of
+       frequency for 100 mV at tt), which a bench of one integrator at a fixed vctrl cannot see. The
+       model is fitted from the ``resonator`` bench, the two VDBAs in their loop with damping, AGC,
+       comparators and wire loads, at codes 48, 115 and 255; the trim still tries the model's code
+       and its two neighbours.
+     - ``trim`` model_error_pct (row model_agreement) and fit_error_pct, the model against the
+       resonator at the trim's own code, at every corner.
+   * - R15
+     - The whole sign-off needs about 265 CPU minutes of whole-circuit runs before extraction, past
+       the 40-minute plan.
+     - misses the CI budget
+     - Whole-circuit runs at reltol 1e-3, shown by a run at both settings; osc stops 7.5 us after
+       clk_good and the trim's runs at 20 us; the drawn cells' parallel fingers merged for
+       simulation.
+     - CI's wall and CPU time, printed by .ci/run.
+   * - R16
+     - No bench takes the switched logic rail through a release, because the whole-circuit benches
+       run the logic as XSPICE gates on an ideal dvdd.
+     - leaves the header, the rail's rise and the reset hold untested
+     - The ``logic`` bench runs the header, the reset hold, the down-shifters and the sequencer's
+       standard cells at transistor level through a release with real-edged phases.
+     - ``logic`` at every corner: rows logic_wake_count (32 edges to clk_good), logic_wake_glitches
+       (no pulse on ph[3:0] before it) and logic_reset_hold (the reset outlasts the rail's rise); the
+       ``pd`` bench prints each supply's part of the power-down current.
+   * - R17
+     - The 20 osc samples at tt settled between 120.0 and 182.8 mV, because each detector cell's
+       signal term is a small difference of its larger currents.
+     - breaks amplitude in a real part
+     - Detector cells and replica sized for matching.
+     - Project row amplitude_samples: osc amp_mv within 120 to 180 mV in every one of the 20
+       samples.
+
+Block benches outside CI
+------------------------
+
+Some block benches that cover the findings above carry no row, so the sign-off does not run them.
+``headroom``, ``dac_bits``, ``vdba_gm``, ``damp`` and ``dc`` run in ``make crossings`` at the four
+corner crossings, and doc/crossings.rst keeps their figures; they can be run at the sign-off's own
+corners with ``signoff sim signoff/onset_quad.toml BENCH``. ``squarer`` carries the project row
+squarer_law, and ``agc`` and ``agc_loop`` carry rows of their own.

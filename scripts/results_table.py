@@ -5,8 +5,8 @@
 prints a Markdown table: each row of the specification and the project with its limit and its
 figure at each corner, as the run printed them (a row over mismatch samples as the range of the
 figures that the run printed), with the run's own words where it says more than the corner (a
-temperature of its own, a statistic over samples). RUN names the run in the table's
-caption. A row with no figure says so."""
+temperature of its own, a statistic over samples), and the netlist that its bench simulates. RUN
+names the run in the table's caption. A row with no figure says so."""
 
 import csv
 import re
@@ -23,6 +23,23 @@ def rows():
     found = []
     for name in ("signoff/onset_quad.limits.toml", "signoff/onset_quad.toml"):
         found += tomllib.loads((ROOT / name).read_text()).get("spec", [])
+    return found
+
+
+def netlists():
+    """For each bench, whether it simulates the drawn cells from their extraction: a bench that
+    instantiates the VDBA or the squarer, or the top level that holds them, or a command whose cells
+    name them."""
+    config = tomllib.loads((ROOT / "signoff/onset_quad.toml").read_text())
+    drawn = {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
+    found = {}
+    for bench in config.get("bench", []):
+        if "deck" in bench:
+            text = (ROOT / bench["deck"]).read_text()
+            uses = any(re.search(rf"(?m)^x\S+ .* {name}\b", text) for name in drawn) or "onset_quad.sp" in text
+        else:
+            uses = bool(drawn & set(bench.get("cell", [])))
+        found[bench["name"]] = "extracted core" if uses else "schematic"
     return found
 
 
@@ -53,8 +70,9 @@ def main():
                 sys.exit(f"unparsed corner in {record}")
             values[record["row"]][where.group(1)].append(float(record["value"]))
             words[record["row"], where.group(1)] = where.group(2)
-    print(f"| row | limit | {' | '.join(CORNERS)} | figure |")
-    print("|---|---|" + "---|" * len(CORNERS) + "---|")
+    kinds = netlists()
+    print(f"| row | limit | {' | '.join(CORNERS)} | figure | netlist |")
+    print("|---|---|" + "---|" * len(CORNERS) + "---|---|")
     for row in rows():
         cells = []
         for corner in CORNERS:
@@ -65,7 +83,8 @@ def main():
                 said = words[row["name"], corner]
                 figure = f"{found[0]:.4g}" if len(found) == 1 else f"{min(found):.4g} to {max(found):.4g}"
                 cells.append(f"{figure} ({said})" if said else figure)
-        print(f"| {row['name']} | {limit(row)} | {' | '.join(cells)} | {row['figure']} |")
+        kind = kinds.get(row["figure"].split(".")[0], "no bench")
+        print(f"| {row['name']} | {limit(row)} | {' | '.join(cells)} | {row['figure']} | {kind} |")
     print(f"\nWritten by scripts/results_table.py from {sys.argv[2]}.")
 
 
