@@ -1,4 +1,4 @@
-* agc: amplitude detector, integrator with zero and clamp, driving vctrl
+* agc: quadrature detector against a replica at V_R, integrator with zero and ripple pole, clamp
 
 .subckt agc w1 w2 vref ib vctrl pd avdd vss
 
@@ -7,46 +7,84 @@ xMpdp pdb pd avdd avdd sg13_hv_pmos w=1u l=0.5u         ; logic only, no static 
 xMpdn pdb pd vss vss sg13_hv_nmos w=0.5u l=0.5u
 
 * bias input and detector tails
-xMib ib ib avdd avdd sg13_hv_pmos w=12u l=4u            ; receives ibagc of 2.5 uA, Vov about 0.25 V
-xMt1 cs1 ib avdd avdd sg13_hv_pmos w=6u l=4u            ; half of ib for each unbalanced pair
-xMt2 cs2 ib avdd avdd sg13_hv_pmos w=6u l=4u
-xMt3 cs3 ib avdd avdd sg13_hv_pmos w=6u l=4u
-xMt4 cs4 ib avdd avdd sg13_hv_pmos w=6u l=4u
+xMib ib ib avdd avdd sg13_hv_pmos w=24u l=12u           ; receives ibagc of 2.5 uA
+xMt1 cs1 ib avdd avdd sg13_hv_pmos w=6u l=12u           ; 0.625 uA, a quarter of ib, long for matching
+xMt2 cs2 ib avdd avdd sg13_hv_pmos w=6u l=12u
+xMt3 cs3 ib avdd avdd sg13_hv_pmos w=6u l=12u
+xMt4 cs4 ib avdd avdd sg13_hv_pmos w=6u l=12u
+xMt5 cs5 ib avdd avdd sg13_hv_pmos w=6u l=12u
+xMt6 cs6 ib avdd avdd sg13_hv_pmos w=6u l=12u
+xMt7 cs7 ib avdd avdd sg13_hv_pmos w=6u l=12u
+xMt8 cs8 ib avdd avdd sg13_hv_pmos w=6u l=12u
 
-* detector for w1
-* Each cell is two pairs with 6:1 width ratios in opposite senses. Their crossed
-* outputs give x - y as an even function of (w - vref), close to a square law
-* at 150 mV, so the sum of the quadrature cells has almost no ripple.
-xM1a x w1 cs1 cs1 sg13_hv_pmos w=12u l=2u               ; 6 units, kept small because w carries their gates
-xM1b y vref cs1 cs1 sg13_hv_pmos w=2u l=2u              ; 1 unit, Vov sets the curvature
-xM1c y w1 cs2 cs2 sg13_hv_pmos w=2u l=2u
-xM1d x vref cs2 cs2 sg13_hv_pmos w=12u l=2u
+* detector cells
+* Each cell is two pairs with 10:1 width ratios in opposite senses. The narrow drains (y) carry an even
+* function of the input, close to a square law at 150 mV, so the two quadrature cells sum to an almost
+* flat current. Only y is compared: it carries half the signal but an eleventh of each tail, which makes
+* the tails' and the mirror's mismatch small against the signal. The wide drains (x) are dumped.
+xM1a xd w1 cs1 cs1 sg13_hv_pmos w=30u l=3u              ; the 3u narrow gates set the kick on vref
+xM1b ym vref cs1 cs1 sg13_hv_pmos w=3u l=3u
+xM1c ym w1 cs2 cs2 sg13_hv_pmos w=3u l=3u
+xM1d xd vref cs2 cs2 sg13_hv_pmos w=30u l=3u
 
-* detector for w2
-xM2a x w2 cs3 cs3 sg13_hv_pmos w=12u l=2u
-xM2b y vref cs3 cs3 sg13_hv_pmos w=2u l=2u
-xM2c y w2 cs4 cs4 sg13_hv_pmos w=2u l=2u
-xM2d x vref cs4 cs4 sg13_hv_pmos w=12u l=2u
+xM2a xd w2 cs3 cs3 sg13_hv_pmos w=30u l=3u
+xM2b ym vref cs3 cs3 sg13_hv_pmos w=3u l=3u
+xM2c ym w2 cs4 cs4 sg13_hv_pmos w=3u l=3u
+xM2d xd vref cs4 cs4 sg13_hv_pmos w=30u l=3u
 
-* detector loads
-xMxd x x vss vss sg13_hv_nmos w=8u l=4u                 ; about 4 uA, Vov about 0.2 V
-xMyd y y vss vss sg13_hv_nmos w=8u l=4u                 ; same size as x for symmetric pair loads
+* replica cells, one at V_R and one at zero input
+* Two quadrature cells at amplitude A give close to the same y as one cell at a DC input A and one at
+* zero, whatever the curvature, so the set amplitude follows V_R alone.
+xM3a xd vrh cs5 cs5 sg13_hv_pmos w=30u l=3u
+xM3b yr vrl cs5 cs5 sg13_hv_pmos w=3u l=3u
+xM3c yr vrh cs6 cs6 sg13_hv_pmos w=3u l=3u
+xM3d xd vrl cs6 cs6 sg13_hv_pmos w=30u l=3u
 
-* output currents, quarter scale
-xMxo vctrl x vss vss sg13_hv_nmos w=2u l=4u
-xMym q y vss vss sg13_hv_nmos w=2u l=4u
-xMqd q q avdd avdd sg13_hv_pmos w=2u l=4u
-xMqo vctrl q avdd avdd sg13_hv_pmos w=2u l=4u
+xM4a xd vrl cs7 cs7 sg13_hv_pmos w=30u l=3u
+xM4b yr vrl cs7 cs7 sg13_hv_pmos w=3u l=3u
+xM4c yr vrl cs8 cs8 sg13_hv_pmos w=3u l=3u
+xM4d xd vrl cs8 cs8 sg13_hv_pmos w=30u l=3u
 
-* amplitude reference
-* Sets the amplitude where the quarter-scale x - y equals this current.
-xMref vctrl ib avdd avdd sg13_hv_pmos w=3.41u l=4u
+* vref decoupling
+* The common sources follow w and kick vref through the gates on it. With the top level's filter alone
+* the kick was 6.5 mV at 2 MHz, which the quadrature cells read as 3% less amplitude.
+xCvr vref vss cap_cmim w=40.8u l=40.8u                  ; 2.5 pF, a third of the kick
+
+* V_R divider, one rhigh strip
+* vrl sits near vref (0.487 avdd), vrh is V_R above it and vcp, a third of avdd, biases the cascodes.
+* V_R is 4.76% of avdd, 157 mV at 3.3 V, so that 3.0 V still sets at least 135 mV.
+xSr tr pd avdd avdd sg13_hv_pmos w=4u l=0.5u            ; opens the divider in power-down
+xRr1 tr vrh vss rhigh w=1u l=976u                       ; 2.9 Mohm in all, 1.1 uA at 3.3 V
+xRr2 vrh vrl vss rhigh w=1u l=100u                      ; 100 um2, 0.5% sigma of V_R
+xRr3 vrl vcp vss rhigh w=1u l=323u
+xRr4 vcp vss vss rhigh w=1u l=700u
+
+* cascodes
+* Every drain of the cells sits at vcp plus one V_SG, so the pairs split alike in the quadrature and the
+* replica cells, and vctrl's level does not reach them.
+xMcm vctrl vcp ym ym sg13_hv_pmos w=2u l=4u             ; y of the quadrature cells, into vctrl
+xMcr ri vcp yr yr sg13_hv_pmos w=2u l=4u                ; y of the replica cells, into the mirror
+xMcx vss vcp xd xd sg13_hv_pmos w=40u l=4u              ; x, twenty times the current at the same V_SG
+
+* replica mirror, low-voltage cascode
+* 3u/48u at 0.23 uA runs at about 0.3 V of overdrive, so the pair's threshold mismatch costs about 0.5%
+* of the replica's current, 0.5 mV of amplitude.
+xMn1 na ri vss vss sg13_hv_nmos w=3u l=48u
+xMn1c ri vcn na vss sg13_hv_nmos w=4u l=4u
+xMn2 nb ri vss vss sg13_hv_nmos w=3u l=48u
+xMn2c vctrl vcn nb vss sg13_hv_nmos w=4u l=4u
+xMpb vcn ib avdd avdd sg13_hv_pmos w=3u l=12u           ; 0.31 uA
+xMnb vcn vcn vss vss sg13_hv_nmos w=1u l=50u            ; about 0.55 V above the mirror's own V_GS
 
 * integrator with zero and ripple pole
-xRz vctrl k vss rhigh w=0.5u l=210u                     ; about 620 kohm, zero near half the crossover
-xCa ka vss cap_cmim w=30.5u l=30.5u                     ; Ca over all three caps sets the release preset, 1.15 V at 3.3 V
-xCb k vss cap_cmim w=36.7u l=36.7u                      ; 3.4 pF with Ca, small enough to slew 30 mV/us at zero amplitude
-xCp vctrl vss cap_cmim w=20u l=20u                      ; ripple pole near four times the crossover
+* The zero resistor is rppd, whose value moves by about 20% between the slow and fast corners where
+* rhigh's moves by a factor of 2.4. The crossover itself moves by about 2 (the detector's gain falls
+* with temperature), so the ripple pole is left to the damping gates and the wire on vctrl alone, about
+* 0.35 pF against 12.6 pF, and the zero sits below a third of the crossover at the fast corner while the
+* pole stays above four times it at the slow corner.
+xRz vctrl k vss rppd w=0.5u l=865u                      ; about 440 kohm
+xCa ka vss cap_cmim w=56.2u l=56.2u                     ; 4.7 pF, sets the release preset with Cb and the load
+xCb k vss cap_cmim w=72.4u l=72.4u                      ; 7.9 pF, 12.6 pF in all with Ca
 
 * Ca is charged to avdd and Cb emptied in power-down. At release they are joined,
 * so the shared charge lands vctrl a little on the damping side of its settled level, with no static current.
@@ -61,15 +99,15 @@ xSjp ka pd k avdd sg13_hv_pmos w=4u l=0.5u
 * its threshold out of the clamp level. A window from threshold drops moved with the corner, closed to
 * 0.95 to 1.0 V at the fast corner and left the zero outside it.
 xSd td pd avdd avdd sg13_hv_pmos w=2u l=0.5u            ; opens the divider in power-down
-xRd1 td th vss rhigh w=0.5u l=364u                      ; 1.65 Mohm in all, 2 uA at 3.3 V
-xRd2 th tl vss rhigh w=0.5u l=99u                       ; high tap near 0.42 avdd
+xRd1 td th vss rhigh w=0.5u l=352u                      ; 1.65 Mohm in all, 2 uA at 3.3 V
+xRd2 th tl vss rhigh w=0.5u l=111u                      ; high tap near 0.42 avdd
 xRd3 tl vss vss rhigh w=0.5u l=144u                     ; low tap near 0.24 avdd
 
 * replica currents, 0.1 uA each, small against the divider so that the taps stay put
-xMrs ns ib avdd avdd sg13_hv_pmos w=0.5u l=4u           ; 1:24 of ib
+xMrs ns ib avdd avdd sg13_hv_pmos w=1u l=12u            ; 1:24 of ib
 xMrn ns ns vss vss sg13_hv_nmos w=1u l=4u
 xMrh gh ns vss vss sg13_hv_nmos w=1u l=4u               ; sinks the high replica
-xMrl gl ib avdd avdd sg13_hv_pmos w=0.5u l=4u           ; feeds the low replica
+xMrl gl ib avdd avdd sg13_hv_pmos w=1u l=12u            ; feeds the low replica
 
 * high clamp, most damping: conducts 0.1 uA at vctrl = th, more above
 xMhd gh gh th th sg13_hv_pmos w=16u l=4u                ; replica of xMch
@@ -81,20 +119,29 @@ xMcl avdd gl vctrl vss sg13_hv_nmos w=16u l=4u
 
 * power-down
 xSib ib pdb avdd avdd sg13_hv_pmos w=1u l=0.5u
-xSq q pdb avdd avdd sg13_hv_pmos w=1u l=0.5u
 xScs1 cs1 pd vss vss sg13_hv_nmos w=0.5u l=0.5u
 xScs2 cs2 pd vss vss sg13_hv_nmos w=0.5u l=0.5u
 xScs3 cs3 pd vss vss sg13_hv_nmos w=0.5u l=0.5u
 xScs4 cs4 pd vss vss sg13_hv_nmos w=0.5u l=0.5u
-xSx x pd vss vss sg13_hv_nmos w=0.5u l=0.5u
-xSy y pd vss vss sg13_hv_nmos w=0.5u l=0.5u
+xScs5 cs5 pd vss vss sg13_hv_nmos w=0.5u l=0.5u
+xScs6 cs6 pd vss vss sg13_hv_nmos w=0.5u l=0.5u
+xScs7 cs7 pd vss vss sg13_hv_nmos w=0.5u l=0.5u
+xScs8 cs8 pd vss vss sg13_hv_nmos w=0.5u l=0.5u
+xSym ym pd vss vss sg13_hv_nmos w=0.5u l=0.5u
+xSyr yr pd vss vss sg13_hv_nmos w=0.5u l=0.5u
+xSxd xd pd vss vss sg13_hv_nmos w=0.5u l=0.5u
+xSri ri pd vss vss sg13_hv_nmos w=0.5u l=0.5u
+xSna na pd vss vss sg13_hv_nmos w=0.5u l=0.5u
+xSnb nb pd vss vss sg13_hv_nmos w=0.5u l=0.5u
+xSvcn vcn pd vss vss sg13_hv_nmos w=0.5u l=0.5u
 xSgh gh pd vss vss sg13_hv_nmos w=0.5u l=0.5u
 xSns ns pd vss vss sg13_hv_nmos w=0.5u l=0.5u
 xSgl gl pd vss vss sg13_hv_nmos w=0.5u l=0.5u
 
 * wire estimates
-Cw_x x vss 10f
-Cw_y y vss 10f
+Cw_ym ym vss 10f
+Cw_yr yr vss 10f
+Cw_xd xd vss 20f
 Cw_vctrl vctrl vss 20f
 
 .ends agc
