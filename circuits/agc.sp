@@ -22,7 +22,10 @@ xMt8 cs8 ib avdd avdd sg13_hv_pmos w=6u l=12u
 * function of the input, close to a square law at 150 mV, so the two quadrature cells sum to an almost
 * flat current. Only y is compared: it carries half the signal but an eleventh of each tail, which makes
 * the tails' and the mirror's mismatch small against the signal. The wide drains (x) are dumped.
-xM1a xd w1 cs1 cs1 sg13_hv_pmos w=30u l=3u              ; the 3u narrow gates set the kick on vref
+* The common sources follow w and kick vref through the gates on it, by 6.5 mV at 2 MHz through the top
+* level's filter, which the cells read as 1.6% less amplitude. A decoupling capacitor here halved that
+* but slowed vref after release, and cost 0.4 us of wake-up at the slow corner.
+xM1a xd w1 cs1 cs1 sg13_hv_pmos w=30u l=3u
 xM1b ym vref cs1 cs1 sg13_hv_pmos w=3u l=3u
 xM1c ym w1 cs2 cs2 sg13_hv_pmos w=3u l=3u
 xM1d xd vref cs2 cs2 sg13_hv_pmos w=30u l=3u
@@ -45,17 +48,12 @@ xM4b yr vrl cs7 cs7 sg13_hv_pmos w=3u l=3u
 xM4c yr vrl cs8 cs8 sg13_hv_pmos w=3u l=3u
 xM4d xd vrl cs8 cs8 sg13_hv_pmos w=30u l=3u
 
-* vref decoupling
-* The common sources follow w and kick vref through the gates on it. With the top level's filter alone
-* the kick was 6.5 mV at 2 MHz, which the quadrature cells read as 3% less amplitude.
-xCvr vref vss cap_cmim w=40.8u l=40.8u                  ; 2.5 pF, a third of the kick
-
 * V_R divider, one rhigh strip
 * vrl sits near vref (0.487 avdd), vrh is V_R above it and vcp, a third of avdd, biases the cascodes.
-* V_R is 4.76% of avdd, 157 mV at 3.3 V, so that 3.0 V still sets at least 135 mV.
+* V_R is 4.71% of avdd, 155 mV at 3.3 V, so that 3.0 V still sets at least 135 mV.
 xSr tr pd avdd avdd sg13_hv_pmos w=4u l=0.5u            ; opens the divider in power-down
 xRr1 tr vrh vss rhigh w=1u l=976u                       ; 2.9 Mohm in all, 1.1 uA at 3.3 V
-xRr2 vrh vrl vss rhigh w=1u l=100u                      ; 100 um2, 0.5% sigma of V_R
+xRr2 vrh vrl vss rhigh w=1u l=98.8u                     ; 100 um2, 0.5% sigma of V_R
 xRr3 vrl vcp vss rhigh w=1u l=323u
 xRr4 vcp vss vss rhigh w=1u l=700u
 
@@ -97,7 +95,9 @@ xSjp ka pd k avdd sg13_hv_pmos w=4u l=0.5u
 * The damping's zero sits at a third of avdd, so the window is cut from avdd by a divider of the same
 * rhigh strip, and each clamp device has a replica of the same size at the same current, which takes
 * its threshold out of the clamp level. A window from threshold drops moved with the corner, closed to
-* 0.95 to 1.0 V at the fast corner and left the zero outside it.
+* 0.95 to 1.0 V at the fast corner and left the zero outside it. The high tap sits at 0.42 avdd because
+* the loop settles at 0.36 avdd at the fast corner, where a tap at 0.39 avdd leaked 7 nA into vctrl and
+* lifted the set point by 5 mV.
 xSd td pd avdd avdd sg13_hv_pmos w=2u l=0.5u            ; opens the divider in power-down
 xRd1 td th vss rhigh w=0.5u l=352u                      ; 1.65 Mohm in all, 2 uA at 3.3 V
 xRd2 th tl vss rhigh w=0.5u l=111u                      ; high tap near 0.42 avdd
