@@ -119,7 +119,8 @@ meas ac fa when gmag=1
 meas ac pa find gph at=fa
 set pa_value = "$&pa"
 repeat 8
-  alterparam vop = $vb_value
+  set vtest_value = $vb_value
+  alterparam vop = $vtest_value
   reset
   ac lin 101 1.4meg 2.6meg
   let g = v(w2) / v(w2b)
@@ -137,10 +138,11 @@ repeat 8
   set pa_value = $pb_value
   set vb_value = "$&vnext"
 end
-let vctrl_v = $vb_value
+let vctrl_v = $vtest_value
 let f0_mhz = ($fb_value) / 1e6
-print vctrl_v f0_mhz
-set vstar_value = $vb_value
+let g_phase_deg = $pb_value
+print vctrl_v f0_mhz g_phase_deg
+set vstar_value = $vtest_value
 
 * dG/dw and dG/dvctrl at the oscillation
 * A step of vctrl moves the pole by -(dG/dvctrl) / (dG/ds), whose real part is the envelope's growth rate.

@@ -23,8 +23,8 @@ xMt8 cs8 ib avdd avdd sg13_hv_pmos w=6u l=12u
 * flat current. Only y is compared: it carries half the signal but an eleventh of each tail, which makes
 * the tails' and the mirror's mismatch small against the signal. The wide drains (x) are dumped.
 * The common sources follow w and kick vref through the gates on it, by 6.5 mV at 2 MHz through the top
-* level's filter, which the cells read as 1.6% less amplitude. A decoupling capacitor here halved that
-* but slowed vref after release, and cost 0.4 us of wake-up at the slow corner.
+* level's filter, which the cells read as about 2.5% less amplitude. A decoupling capacitor here cut the
+* kick to a third but slowed vref after release, and cost 0.4 us of wake-up at the slow corner.
 xM1a xd w1 cs1 cs1 sg13_hv_pmos w=30u l=3u
 xM1b ym vref cs1 cs1 sg13_hv_pmos w=3u l=3u
 xM1c ym w1 cs2 cs2 sg13_hv_pmos w=3u l=3u
