@@ -234,3 +234,109 @@ where it raises them: the errors have the signs that the amplitude's errors pred
 
 Not fixed yet; freq_trimmed and model_agreement stand in the pending list. The fix follows the
 amplitude's: with the amplitude held near 150 mV at every corner the fit's amplitude is the loop's.
+
+Set amplitude followed temperature and spread over mismatch
+-----------------------------------------------------------
+
+This is the fix of "Amplitude above 180 mV at the fast corner". Before the change, ``osc`` on the
+current top level settled at 121.5 mV at the slow corner and 194.4 mV at the fast corner
+(schematic). The AGC now compares the narrow-device currents (y) of the two quadrature cells with
+those of two replica cells of the same size, one driven by a DC step V_R and one with both inputs
+on the same tap. The two sums are equal when the amplitude equals V_R, whatever the cells'
+curvature, so the set point follows V_R alone. V_R is cut from avdd by a divider of one rhigh strip
+(4.71% of avdd). The quadrature cells' current goes straight into vctrl through a PMOS cascode, and
+the replica's is taken off by one NMOS mirror with low-voltage cascodes.
+
+By the kit's mismatch figures, the spread came mostly from the quarter-scale output mirrors, whose
+2u/4u devices erred by a few percent of the cells' 3.6 uA zero-signal current against a signal
+term of about 0.7 uA. Comparing y alone cuts the compared current to an eleventh of the tails, the
+pairs split 10:1 so that an offset moves the set point less (0.40 mV for each mV of one device's
+offset, against 0.56 at 6:1), and the mirror runs at 0.3 V of overdrive in 3u/48u devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - set amplitude (schematic)
+     - tt
+     - slow
+     - fast
+   * - ``agc`` amp_set_mv, vctrl held at the damping's zero
+     - 154.6 mV
+     - 140.0 mV
+     - 169.2 mV
+   * - ``agc`` amp_set_mv at 3.0 V and 3.6 V
+     - 141.5, 167.5 mV
+     - 140.0, 164.8 mV
+     - 143.2, 169.2 mV
+   * - ``agc_loop`` amp_set_mv, vctrl where the loop settles
+     - 155.3 mV
+     - 140.0 mV
+     - 170.8 mV
+
+The ``agc`` bench over 20 mismatch samples at tt gave set points from 150.4 to 162.0 mV, a sigma of
+2.78 mV against 5 mV.
+
+Gate kick on the AGC's copy of vref
+-----------------------------------
+
+The first cut of the replica cells used 30u/5u and 5u/5u pairs for matching. With vref fed through
+the top level's filter (rhigh 40u and a 28u cmim), the ``agc`` bench showed 16 mV at 2 MHz on the
+AGC's vref and a set point of 161 mV against 151 mV expected. The common sources follow w and kick
+vref through the gates on it, and the quadrature cells read the kick as less amplitude, while the
+replica cells on their DC taps see none. The pairs went to 30u/3u and 3u/3u, which leaves 6.5 mV of
+kick, about 2.5% on the set point, and the divider ratio takes that into account.
+
+A 2.5 pF cmim on the AGC's vref input cut the kick to 2.3 mV, but it loads vref, which rises after
+release with a time constant of about 3 us at the slow corner through the bias block's divider and
+the five filtered copies. ``wake`` at the slow corner gave t_good_us 24.94 and amp_settle_us 11.26
+with the capacitor and 24.57 and 9.86 without it, so it was taken out.
+
+Amplitude loop's phase margin under 45 degrees
+----------------------------------------------
+
+The first build's ``agc_loop`` run gave 45.2, 41.6 and 30.8 degrees at tt, slow and fast, with
+vctrl unloaded and a typed operating point. The zero resistor was rhigh, whose value at the slow
+corner is 2.4 times that at the fast corner, and both the zero and the crossover moved with it. The
+bench now takes vctrl, vref, the set amplitude and the envelope's gain from its own transistor runs
+(the resonator opened at the n input of vdba i, and an agc with its sines from sources), and loads
+vctrl with both damping blocks and the wire. Its vctrl agrees with that of ``osc`` within 6 mV at
+every corner.
+
+The zero resistor is now rppd (about 20% between the corners) at 440 kohm with 12.6 pF, and the
+ripple pole is left to the 0.26 pF of damping gates and wire on vctrl. The crossover still moves by
+a factor of 2.2 between the slow and fast corners, because the detector's gain falls with
+temperature, so the capacitor ratio is near 48 rather than 12.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``agc_loop`` (schematic)
+     - tt
+     - slow
+     - fast
+   * - pm_deg
+     - 71.2
+     - 70.0
+     - 68.0
+   * - xover_khz
+     - 193.7
+     - 260.1
+     - 116.6
+   * - zero_khz
+     - 31.2
+     - 26.8
+     - 36.3
+   * - pole_khz
+     - 1455
+     - 1347
+     - 1570
+
+High clamp leaked into vctrl at the fast corner
+-----------------------------------------------
+
+With the clamp window's high tap at 0.39 avdd, ``agc_loop`` at the fast corner gave a set point of
+175.5 mV at the loop's vctrl of 1.30 V. The high clamp conducts 0.1 uA at its tap and the loop
+settles only 0.12 V below it at the fast corner, so about 8 nA leaked from vctrl. The high tap went
+to 0.42 avdd, and the set point at the loop's vctrl is 170.8 mV. A wider window leaves vctrl further
+to come down after release: a scratch copy of the ``wake`` deck at the slow corner with the tap at
+0.39 avdd gave t_good_us 24.09, against 24.57 at 0.42 avdd.
