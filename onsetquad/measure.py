@@ -143,10 +143,13 @@ def phase_lag(time, lead, lag, cycles=None):
     return float(np.mean(lags))
 
 
-def harmonics(time, signal, fundamental, count=9, cycles=8, points=64):
-    """Amplitudes of harmonics 1..count over the last `cycles` periods, by resampling and an FFT."""
+def spectrum(time, signal, fundamental, cycles=8, points=64):
+    """Complex amplitudes over the last `cycles` periods, by resampling and an FFT; bin k * cycles
+    holds harmonic k."""
     time = check_time(time)
     signal = check_values(signal)
+    if signal.shape != time.shape:
+        raise MeasurementError("time and signal differ in length")
     if fundamental <= 0 or not math.isfinite(fundamental):
         raise MeasurementError("the fundamental must be a positive frequency")
     span = cycles / fundamental
@@ -154,11 +157,66 @@ def harmonics(time, signal, fundamental, count=9, cycles=8, points=64):
         raise MeasurementError("the record is shorter than the analysed cycles")
     samples = cycles * points
     grid = time[-1] - span + np.arange(samples) * span / samples
-    spectrum = np.fft.rfft(np.interp(grid, time, signal)) / samples * 2.0
+    return np.fft.rfft(np.interp(grid, time, signal)) / samples * 2.0
+
+
+def crossing_delays(time, signal, reference, edges, rising=True):
+    """Delay from each crossing of signal over reference (upward when rising, else downward) to the
+    first of the given edges after it.
+
+    Every crossing must have exactly one edge before the next crossing the same way, so that a lost
+    or doubled pulse fails. The last crossing is left out when the record ends before its edge."""
+    time = check_time(time)
+    signal = check_values(signal)
+    reference = check_values(reference, "reference")
+    if signal.shape != time.shape or reference.shape != time.shape:
+        raise MeasurementError("time, signal and reference differ in length")
+    starts = crossings(time, signal - reference, 0.0, rising)
+    edges = np.sort(check_values(edges, "edges"))
+    if starts.size < 3:
+        raise MeasurementError("fewer than three crossings of the reference")
+    delays = []
+    for start, stop in zip(starts, np.append(starts[1:], np.inf)):
+        inside = edges[(edges >= start) & (edges < stop)]
+        if inside.size == 0 and math.isinf(stop):
+            break
+        if inside.size != 1:
+            raise MeasurementError(f"{inside.size} edges between two crossings")
+        delays.append(inside[0] - start)
+    return np.array(delays)
+
+
+def delay_error(delays, period):
+    """Largest deviation from 90 degrees that four delays alone put into the spacings
+    ph0 -> ph1 -> ph2 -> ph3 -> ph0 of edges a quarter period apart."""
+    delays = check_values(delays, "delays")
+    if delays.shape != (4,):
+        raise MeasurementError("four delays expected")
+    if not (period > 0 and math.isfinite(period)):
+        raise MeasurementError("the period must be positive")
+    steps = np.roll(delays, -1) - delays
+    return float(np.max(np.abs(steps)) / period * 360.0)
+
+
+def harmonics(time, signal, fundamental, count=9, cycles=8, points=64):
+    """Amplitudes of harmonics 1..count over the last `cycles` periods, by resampling and an FFT."""
+    amplitudes = spectrum(time, signal, fundamental, cycles, points)
     bins = np.arange(1, count + 1) * cycles
-    if bins[-1] >= spectrum.size:
+    if bins[-1] >= amplitudes.size:
         raise MeasurementError("too few points per cycle for the harmonics asked for")
-    return np.abs(spectrum[bins])
+    return np.abs(amplitudes[bins])
+
+
+def fundamental_lag(time, lead, lag, fundamental, cycles=8):
+    """Phase in degrees, 0 to 360, by which the fundamental of `lag` follows that of `lead`, over the
+    last `cycles` periods. Harmonics and offsets do not move it, unlike a crossing."""
+    phasors = []
+    for signal in (lead, lag):
+        phasor = spectrum(time, signal, fundamental, cycles)[cycles]
+        if not abs(phasor) > 0.01 * np.ptp(signal):
+            raise MeasurementError("no fundamental")
+        phasors.append(phasor)
+    return float(np.mod(np.degrees(np.angle(phasors[0]) - np.angle(phasors[1])), 360.0))
 
 
 def thd_percent(time, signal, fundamental, count=9, cycles=8):

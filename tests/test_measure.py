@@ -133,3 +133,83 @@ def test_short_record_has_no_thd():
     data = load("sine_2mhz.txt", ["w"])
     with pytest.raises(MeasurementError):
         measure.thd_percent(data["time"][:100], data["w"][:100], 2.0e6)
+
+
+def test_fundamental_lag_of_known_pair():
+    data = load("pair_lag72.txt", ["w1", "w2"])
+    time = data["time"]
+    assert measure.fundamental_lag(time, data["w1"], data["w2"], 2.5e6) == pytest.approx(72.0, abs=0.01)
+    assert measure.fundamental_lag(time, data["w2"], data["w1"], 2.5e6) == pytest.approx(288.0, abs=0.01)
+
+
+def test_fundamental_lag_ignores_second_harmonic():
+    data = load("pair_lag87_hd2.txt", ["w1", "w2"])
+    time, w1, w2 = data["time"], data["w1"], data["w2"]
+    assert measure.fundamental_lag(time, w1, w2, 2.0e6) == pytest.approx(87.0, abs=0.01)
+    # the mean crossings give about 90 degrees here, which the fundamental must not follow
+    assert abs(measure.phase_lag(time, w1, w2) - 87.0) > 2.0
+
+
+def test_fundamental_lag_of_flat_signal_fails():
+    data = load("flat.txt", ["w"])
+    with pytest.raises(MeasurementError):
+        measure.fundamental_lag(data["time"], data["w"], data["w"], 2.0e6)
+
+
+def crossing_record():
+    data = load("crossing_delays.txt", ["w", "copy", "ph0", "ph2"])
+    edges = {name: measure.hysteretic_edges(data["time"], data[name], 0.36, 0.84) for name in ("ph0", "ph2")}
+    return data, edges
+
+
+def test_crossing_delays_rising_and_falling():
+    data, edges = crossing_record()
+    rising = measure.crossing_delays(data["time"], data["w"], data["copy"], edges["ph0"], rising=True)
+    falling = measure.crossing_delays(data["time"], data["w"], data["copy"], edges["ph2"], rising=False)
+    assert rising.size >= 3 and falling.size >= 3
+    assert rising == pytest.approx(30e-9, abs=2e-12)
+    assert falling == pytest.approx(27e-9, abs=2e-12)
+
+
+def test_crossing_delays_swapped_edge_or_sign_is_far_off():
+    data, edges = crossing_record()
+    time, w, copy = data["time"], data["w"], data["copy"]
+    # the other phase's edges, or the copy taken as the signal, land half a period later
+    assert measure.crossing_delays(time, w, copy, edges["ph2"], rising=True) == pytest.approx(277e-9, abs=2e-12)
+    assert measure.crossing_delays(time, copy, w, edges["ph0"], rising=True) == pytest.approx(280e-9, abs=2e-12)
+
+
+def test_crossing_delays_lost_or_doubled_edge_fails():
+    data, edges = crossing_record()
+    time, w, copy = data["time"], data["w"], data["copy"]
+    with pytest.raises(MeasurementError):
+        measure.crossing_delays(time, w, copy, np.delete(edges["ph0"], 1), rising=True)
+    with pytest.raises(MeasurementError):
+        measure.crossing_delays(time, w, copy, np.sort(np.append(edges["ph0"], edges["ph0"][1] + 100e-9)))
+
+
+def test_crossing_delays_garbled_reference_fails():
+    data, edges = crossing_record()
+    copy = data["copy"].copy()
+    copy[100] = np.nan
+    with pytest.raises(MeasurementError):
+        measure.crossing_delays(data["time"], data["w"], copy, edges["ph0"])
+    with pytest.raises(MeasurementError):
+        measure.crossing_delays(data["time"], data["w"], data["copy"][:-1], edges["ph0"])
+
+
+def test_delay_error_picks_worst_step_first_or_last():
+    period = 500e-9
+    # steps of -4, 1, 1 and 2 ns, then 1, 1, 2 and -4 ns: 4 ns is 2.88 degrees at 2 MHz
+    assert measure.delay_error(np.array([34, 30, 31, 32]) * 1e-9, period) == pytest.approx(2.88, abs=1e-9)
+    assert measure.delay_error(np.array([30, 31, 32, 34]) * 1e-9, period) == pytest.approx(2.88, abs=1e-9)
+    assert measure.delay_error(np.full(4, 30e-9), period) == 0.0
+
+
+def test_delay_error_needs_four_delays_and_a_period():
+    with pytest.raises(MeasurementError):
+        measure.delay_error(np.array([30e-9, 31e-9, 27e-9]), 500e-9)
+    with pytest.raises(MeasurementError):
+        measure.delay_error(np.full(4, 30e-9), 0.0)
+    with pytest.raises(MeasurementError):
+        measure.delay_error(np.array([30e-9, np.nan, 27e-9, 29e-9]), 500e-9)

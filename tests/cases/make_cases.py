@@ -58,6 +58,39 @@ def phase_cases():
     write("phases_last_worst.txt", time, *[square(s / 360 * period + 2e-9) for s in shifts])
 
 
+def distorted_pair_case():
+    """w2 lags w1 by 87 degrees, and each carries 2% HD2 that moves its mean crossings."""
+    time = np.arange(0, 10e-6, 5e-9)
+    theta = 2 * np.pi * 2.0e6 * time
+    lag = np.radians(87.0)
+    write("pair_lag87_hd2.txt", time,
+          1.7 + 0.15 * (np.sin(theta) + 0.02 * np.sin(2 * theta + 1.0)),
+          1.7 + 0.15 * (np.sin(theta - lag) + 0.02 * np.sin(2 * (theta - lag) - 0.5)))
+
+
+def crossing_case():
+    """A sine, a low-pass copy with an 84 degree lag and 10 mV of ripple, and ph0 and ph2 rising 30 ns
+    after the rising and 27 ns after the falling crossing of the sine over its copy."""
+    period = 0.5e-6
+    time = np.arange(0, 4 * period, 1e-9)
+    theta = 2 * np.pi * time / period
+    sine = 1.7 + 0.15 * np.sin(theta)
+    copy = 1.7 + 0.01 * np.sin(theta - np.radians(84.0))
+    # 0.15 sin(theta) - 0.01 sin(theta - 84 deg) = R sin(theta + psi)
+    psi = np.angle(0.15 - 0.01 * np.exp(-1j * np.radians(84.0)))
+    rising = (-psi / (2 * np.pi)) % 1.0 * period
+    edge = 4e-9
+
+    def phase(first):
+        """Pulses whose 70% point, the high logic level of the tests, lies exactly at first + k T."""
+        position = (time - first + 0.7 * edge) % period
+        rise = np.clip(position / edge, 0, 1)
+        fall = np.clip((position - period / 2) / edge, 0, 1)
+        return 1.2 * (rise - fall)
+
+    write("crossing_delays.txt", time, sine, copy, phase(rising + 30e-9), phase(rising + period / 2 + 27e-9))
+
+
 def wake_case():
     """A release at 1 us, a frequency that settles exponentially to 2 MHz, clk_good at 9 us."""
     step = 5e-9
@@ -84,6 +117,8 @@ def garbled_cases():
 
 if __name__ == "__main__":
     sine_cases()
+    distorted_pair_case()
     phase_cases()
+    crossing_case()
     wake_case()
     garbled_cases()
