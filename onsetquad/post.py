@@ -15,6 +15,7 @@ from onsetquad import measure
 RELEASE = 1e-6
 TARGET_AMPLITUDE = 0.150
 OSC_COLUMNS = ["w1", "w2", "vctrl", "ph0", "ph1", "ph2", "ph3", "clk_good", "i_avdd", "i_dvdd"]
+LOWPASS_COLUMNS = ["wlp1", "wlp2"]
 
 
 def record(name, columns):
@@ -76,12 +77,35 @@ def oscillation(data, settle_from):
     }
 
 
+def phase_parts(data, lowpass, edges, frequency):
+    """The quadrature error taken apart: the sines' own spacing, the crossings of each w over its
+    low-pass copy, and the delay of each phase after its crossing."""
+    time = data["time"]
+    figures = {"sine_error_deg": measure.fundamental_lag(time, data["w1"], data["w2"], frequency) - 90.0}
+    sources = [("w1", "wlp1", True), ("w2", "wlp2", True), ("w1", "wlp1", False), ("w2", "wlp2", False)]
+    starts = [measure.crossings(time, data[w] - lowpass[copy], 0.0, rising) for w, copy, rising in sources]
+    figures["crossing_error_deg"] = measure.quadrature_error(starts)
+    delays = []
+    for k, (w, copy, rising) in enumerate(sources):
+        delay = float(np.mean(measure.crossing_delays(time, data[w], lowpass[copy], edges[k], rising)))
+        figures[f"delay_ph{k}_ns"] = delay * 1e9
+        delays.append(delay)
+    figures["delay_error_deg"] = measure.delay_error(np.array(delays), 1.0 / frequency)
+    return figures
+
+
 def osc():
     data = record("osc", OSC_COLUMNS)
+    lowpass = record("lowpass_osc", LOWPASS_COLUMNS)
+    if not np.array_equal(lowpass["time"], data["time"]):
+        raise measure.MeasurementError("the low-pass record has other time points than osc.txt")
     good = clock_good_time(data)
     settle_from = max(good, data["time"][-1] - 10e-6)
     figures = oscillation(data, settle_from)
-    figures["quad_error_deg"] = measure.quadrature_error(phase_edges(data, settle_from))
+    edges = phase_edges(data, settle_from)
+    figures["quad_error_deg"] = measure.quadrature_error(edges)
+    figures.update(phase_parts(window(data, settle_from), window(lowpass, settle_from), edges,
+                               figures["freq_mhz"] * 1e6))
     figures["t_good_us"] = (good - RELEASE) * 1e6
     print_figures(figures)
 
