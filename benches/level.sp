@@ -22,9 +22,9 @@ vdnb srcdnb 0 pulse({vdd} 0 100n 5n 5n 245n 500n)
 rdn srcdn dnin 1k
 rdnb srcdnb dninb 1k
 xdn dnin dninb dnout dnoutb avdd_d dvdd_d vss ls_down
-* sequencer inputs
-cdnout dnout 0 10f
-cdnoutb dnoutb 0 10f
+* sequencer inputs as at ph_raw0 (seven flip-flop clocks and two gates) and ph_raw2 (two gates)
+cdnout dnout 0 30f
+cdnoutb dnoutb 0 11f
 
 .control
 set num_threads=1

@@ -12,10 +12,12 @@ xmp1 nb na dvdd dvdd sg13_lv_pmos w=0.5u l=0.13u
 xmp2 na nb dvdd dvdd sg13_lv_pmos w=0.5u l=0.13u
 
 * output inverters
-xmo_p out nb dvdd dvdd sg13_lv_pmos w=1u l=0.13u
-xmo_n out nb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmob_p outb na dvdd dvdd sg13_lv_pmos w=1u l=0.13u
-xmob_n outb na vss vss sg13_lv_nmos w=0.5u l=0.13u
+* Sized for the uneven loads: ph_raw0 clocks the seven counter flip-flops (about 30 fF) and ph_raw2
+* drives two gates (about 11 fF). At 3u the rising edges of out and outb differ by about 0.06 ns.
+xmo_p out nb dvdd dvdd sg13_lv_pmos w=3u l=0.13u
+xmo_n out nb vss vss sg13_lv_nmos w=1.5u l=0.13u
+xmob_p outb na dvdd dvdd sg13_lv_pmos w=3u l=0.13u
+xmob_n outb na vss vss sg13_lv_nmos w=1.5u l=0.13u
 
 * wire estimates
 cw_na na vss 2f

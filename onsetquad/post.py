@@ -1,7 +1,8 @@
 """Figures of the whole-circuit benches, read from the records that their decks write.
 
 Run as `python3 -m onsetquad.post BENCH` in the project root after a deck has run; the record is
-BENCH.txt in $SIGNOFF_DIR. Every figure is printed as `name = value`, and any record that cannot give
+BENCH.txt in $SIGNOFF_DIR, and osc writes the comparators' low-pass copies to lowpass_osc.txt beside
+it. Every figure is printed as `name = value`, and any record that cannot give
 a figure stops the script with an error, so that signoff counts the run as failed."""
 
 import os
