@@ -53,3 +53,13 @@ build/rtl/sequencer_cells.sp: build/rtl/sequencer_cells.json scripts/cells_to_sp
 build/rtl/sequencer_xspice.sp: build/rtl/sequencer_cells.json scripts/cells_to_xspice.py scripts/yosys_netlist.py
 	python3 scripts/cells_to_xspice.py $< $@ --top sequencer \
 		--inputs "ph_raw0 ph_raw1 ph_raw2 ph_raw3 pd" --outputs "ph0 ph1 ph2 ph3 clk_good"
+
+# quadrature over mismatch samples, split into the sines' part and the comparators' part (outside CI)
+
+QUADRATURE_SAMPLES ?= 10
+
+.PHONY: quadrature-split
+quadrature-split: all deps
+	signoff sim signoff/onset_quad.toml osc --corner tt --samples $(QUADRATURE_SAMPLES) --out build/quadrature -j 2
+	python3 scripts/quadrature_split.py build/quadrature/spec/osc > build/quadrature/split.md
+	cat build/quadrature/split.md
