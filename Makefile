@@ -100,3 +100,13 @@ crossings: all
 	signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 		--out build/crossings/sim -j 4 | tee build/crossings/run.txt
 	python3 scripts/crossings_table.py build/crossings/run.txt doc/crossings_table.rst
+
+# quadrature over mismatch samples, split into the sines' part and the comparators' part (outside CI)
+
+QUADRATURE_SAMPLES ?= 10
+
+.PHONY: quadrature-split
+quadrature-split: all deps
+	signoff sim signoff/onset_quad.toml osc --corner tt --samples $(QUADRATURE_SAMPLES) --out build/quadrature -j 2
+	python3 scripts/quadrature_split.py build/quadrature/spec/osc > build/quadrature/split.md
+	cat build/quadrature/split.md
