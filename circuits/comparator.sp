@@ -62,7 +62,9 @@ xminv_n out x vss vss sg13_hv_nmos w=1u l=0.5u
 xminvb_p outb y avdd avdd sg13_hv_pmos w=2u l=0.5u
 xminvb_n outb y vss vss sg13_hv_nmos w=1u l=0.5u
 
-* power-down clamps, outputs low
+* power-down clamps, out low and outb high
+* The complementary state lets each down-shifter come up on the switched rail with its latch already
+* decided, instead of half way between the rails.
 xmoff_t1 tail1 pd vss vss sg13_hv_nmos w=0.5u l=0.5u
 xmoff_t2 tail2 pd vss vss sg13_hv_nmos w=0.5u l=0.5u
 xmoff_k tailk pdb avdd avdd sg13_hv_pmos w=0.5u l=0.5u   ; to avdd, so the kick pair stays off whatever inn holds
@@ -71,7 +73,7 @@ xmoff_b b pd vss vss sg13_hv_nmos w=0.5u l=0.5u
 xmoff_px px pdb avdd avdd sg13_hv_pmos w=0.5u l=0.5u
 xmoff_py py pdb avdd avdd sg13_hv_pmos w=0.5u l=0.5u
 xmoff_x x pdb avdd avdd sg13_hv_pmos w=0.5u l=0.5u
-xmoff_y y pdb avdd avdd sg13_hv_pmos w=0.5u l=0.5u
+xmoff_y y pd vss vss sg13_hv_nmos w=0.5u l=0.5u
 
 * wire estimates
 cw_pa pa vss 5f
