@@ -23,7 +23,6 @@ xsw top pd iref_rep avdd sg13_hv_pmos w=2u l=0.5u
 xrup top vref vss rhigh w=0.5u l=150u
 xrdn vref lo vss rhigh w=0.5u l=220u
 xcref vref vss cap_cmim w=18u l=18u
-* About 0.5 pF against 250k, and the two filtered copies in the top level, settle within 1 us of release.
 
 * constant sinks, a quarter of I_A each, the PMOS one finger of the squarer input device
 xpia nd ia_gate avdd avdd sg13_hv_pmos w=10u l=10u
@@ -31,6 +30,16 @@ xnd nd nd vss vss sg13_hv_nmos w=10u l=5u
 xnci ibc_i nd vss vss sg13_hv_nmos w=10u l=5u
 xncq ibc_q nd vss vss sg13_hv_nmos w=10u l=5u
 xnca ibagc nd vss vss sg13_hv_nmos w=10u l=5u
+
+* release preset of vref
+* vref and its five filtered copies hold about 6.5 pF, which the divider's 0.3 Mohm took 3 us to charge
+* at the slow corner, and the loop could not start until z left the rail. A cap charged to avdd in
+* power-down is joined to vref at release, and the shared charge lands vref near half of avdd (within
+* 1% of its level at the slow corner, 0.5 us after release), with no static current either way.
+xcpre pre vss cap_cmim w=66u l=66u
+xspre pre pdb avdd avdd sg13_hv_pmos w=1u l=0.5u
+xsjn vref pdb pre vss sg13_hv_nmos w=2u l=0.5u
+xsjp vref pd pre avdd sg13_hv_pmos w=2u l=0.5u
 
 * power-down pulls, small because they carry no current
 xpur iref_rep pdb avdd avdd sg13_hv_pmos w=2u l=0.5u
