@@ -70,7 +70,9 @@ meas tran t_ph2_2 when v(d1b)=$&dhalf rise=1 td=$&t_down2
 let cmp_delay_rise_ns = 0.5e9 * (t_ph0_1 - t_up1 + t_ph0_2 - t_up2)
 let cmp_delay_fall_ns = 0.5e9 * (t_ph2_1 - t_down1 + t_ph2_2 - t_down2)
 let cmp_skew_ns = abs(cmp_delay_rise_ns - cmp_delay_fall_ns)
-print cmp_delay_rise_ns cmp_delay_fall_ns cmp_skew_ns
+* the same difference as a threshold at the input, from the sine's slope of 1.885 mV/ns at its zero
+let cmp_offset_mv = 0.5 * (cmp_delay_rise_ns - cmp_delay_fall_ns) * 1.885
+print cmp_delay_rise_ns cmp_delay_fall_ns cmp_skew_ns cmp_offset_mv
 
 * hysteresis
 meas tran t_trip_up when v(out2)=$&half rise=1 td=2u

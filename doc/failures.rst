@@ -234,3 +234,76 @@ where it raises them: the errors have the signs that the amplitude's errors pred
 
 Not fixed yet; freq_trimmed and model_agreement stand in the pending list. The fix follows the
 amplitude's: with the amplitude held near 150 mV at every corner the fit's amplitude is the loop's.
+
+The low-pass copy took a half-wave kick from the comparator
+-----------------------------------------------------------
+
+An ``osc`` run at tt on the schematic, at the commit that put the damping and the AGC on their own
+copies of vref, gave a quadrature error of 1.09 degrees. With the low-pass copies saved beside the
+record, the error came apart as follows. The fundamentals of w2 and w1 were 89.84 degrees apart, and
+the four phases followed their crossings by 34.55 to 34.72 ns, which is 0.13 degrees between them. The
+crossings of each w over its low-pass copy, though, were 0.96 degrees off their places, because each
+low-pass copy carried a second harmonic of 0.73 to 0.78 mV, as large as the sine's own. The same runs
+at the fast and slow corners gave 1.63 and 0.36 degrees. In the comparator bench, fed with a pure
+sine through 5 kohm, ph_raw2 came 0.97 ns earlier after the falling zero than ph_raw0 after the rising
+zero (0.69 degrees). With inn held at a fixed level instead of the low-pass copy, the difference was
+0.13 ns, so the output paths were not the cause.
+
+The preamplifier's PMOS pair had its well on its tail. The tail follows w through every low
+half-cycle, while the device on inn is off, and that device's gate-to-well and overlap capacitance
+coupled the half-wave into the 2.4 pF low-pass node. A half-wave has a large second harmonic, and a
+second harmonic at the threshold moves the falling crossing against the rising one, like an offset.
+The first build's record held no low-pass copy, so the skew of 2.7 ns between ph0 and ph2 in design
+review finding R13 could only be taken from w1's own crossings. It therefore held this kick and w1's
+own second harmonic as well as the rise paths, which differ by less than 0.2 ns.
+
+Fix: the pair's well is on avdd, and an NMOS pair of twice the width on the same inputs (drains on
+avdd, 0.5 uA tail) takes the same overlap kick in the other half-cycle, so that the kick on inn has no
+second harmonic left. The comparator bench now gives 0.14 ns at tt, 0.16 ns at the slow corner and
+0.10 ns at the fast corner, and ``osc`` gives 0.55 degrees at tt, of which the crossings account for
+0.47. The THD of w1 at tt fell from 0.54 to 0.44% in the same run, because the comparator's input
+now loads w almost linearly.
+
+The hysteresis fault read as hysteresis
+---------------------------------------
+
+With the comparator above, the planted fault tests/faults/comparator_no_hysteresis.patch (the
+hysteresis stage's cross-coupled loads wired as diodes) still gave 2.01 mV in the ``comparator``
+bench at tt, inside the row's 2 to 20 mV. Without its latch the comparator switches slowly at small
+overdrive, and on the bench's triangle of 4.8 uV/ns that delay showed as a difference between the
+two trip points.
+
+Fix: the triangle now rises and falls at 3 uV/ns. The faulted comparator then gives 1.42 mV at tt,
+1.00 mV at the slow corner and 2.12 mV at the fast corner, so the row fails, and the intact one gives
+5.61, 3.05 and 12.63 mV.
+
+Quadrature spread over mismatch above its sigma budget
+------------------------------------------------------
+
+``make quadrature-split`` with 10 samples at tt on the schematic, with the comparator above, gave a
+quadrature error of 1.10 degrees mean and 0.86 degree sigma, 3.68 degrees at mean plus 3 sigma. That
+is under the row's 4 degrees, but the budget allows a sigma of 0.7 degree. The sines' own spacing
+spreads by 0.15 degree, while the comparators' duty errors spread by 0.82 (I) and 1.30 degrees (Q).
+Sample 7 gave 3.06 degrees, with ph1 3.7 ns further after its crossing than ph3, which is about
+3.6 mV of threshold error at the Q comparator. The ``comparator`` bench over 20 samples gives a
+threshold error (cmp_offset_mv) of 1.21 mV sigma, against the budget of 1.2 mV.
+
+Three attempts were made on a scratch copy of the comparator bench at tt. Each was judged by the
+spread at each edge from threshold-voltage mismatch alone, from runs with 1 mV in series with each
+gate in turn. The design kept gives 0.53 ns there, with a skew of 0.14 ns and a delay of 32 ns.
+
+1. The Allstot stage and the output stages at twice the width. 16 mismatch samples gave the same
+   spread between the two edges as the design kept (1.11 against 1.13 ns).
+2. The input pair, the Allstot stage and the output stages at four times the area (pair 80u/4u,
+   kick-balance pair 320u/2u). The spread fell to 0.39 ns, but the delay grew to 73 ns and the skew to
+   0.39 ns, which would take 0.28 degree of the systematic budget.
+3. The input pair alone at four times the area. The spread rose to 0.69 ns: the pair's share halved,
+   but the Allstot stage and the output stages, now fed by a slower preamplifier, became much more
+   sensitive, and no longer equally to the two edges. The same pair with the Allstot stage at twice the
+   current and width gave 0.44 ns at 47 ns of delay.
+
+Not fixed; the design kept is the one above. Larger devices after the preamplifier help little while
+only the preamplifier's gain divides their offsets, and that gain must stay near 20 for the Allstot
+stage's hysteresis to land inside 2 to 20 mV at the input. A hysteresis made by a small current that out and outb steer into the preamplifier's
+loads would free the later stages from that bound, so that a second gain stage could divide their
+offsets; that has not been tried.
