@@ -21,11 +21,11 @@ Comparator
 ----------
 
 The preamplifier is a PMOS pair (40u/2u, 5 uA) with rhigh loads of 360 kohm (1u/222u) and a gain of
-about 18. Its well sits on avdd. The tail follows w through every low half-cycle, and with the well on
-the tail that half-wave coupled into the low-pass copy, whose second harmonic then moved the falling
-crossing against the rising one by up to 0.8 degrees. An NMOS pair of twice the width on the same
-inputs, with its drains on avdd and a 0.5 uA tail, takes the same overlap kick in the other half-cycle
-and cancels what is left. An Allstot stage (cross-coupled loads 1.4 times the diodes) gives the
+about 18. Its well sits on avdd, because the tail follows w through every low half-cycle, and a well
+on the tail would couple that half-wave into the low-pass copy. The half-wave's second harmonic moves
+the falling crossing against the rising one (by 0.8 degrees at the fast corner while the well was on
+the tail). An NMOS pair of twice the width on the same inputs, with its drains on avdd and a 0.5 uA
+tail, takes the same overlap kick in the other half-cycle and cancels what is left. An Allstot stage (cross-coupled loads 1.4 times the diodes) gives the
 hysteresis, and two matched current comparisons drive out and outb, so that the rise of out and the
 rise of outb take mirror paths. ls_down is a cross-coupled shifter whose output inverters (3u/1.5u)
 are large against the sequencer's uneven loads (about 30 fF on ph_raw0, which clocks the counter, and
