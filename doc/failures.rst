@@ -244,8 +244,8 @@ record, the error came apart as follows. The fundamentals of w2 and w1 were 89.8
 the four phases followed their crossings by 34.55 to 34.72 ns, which is 0.13 degrees between them. The
 crossings of each w over its low-pass copy, though, were 0.96 degrees off their places, because each
 low-pass copy carried a second harmonic of 0.73 to 0.78 mV, as large as the sine's own. The same runs
-at the fast and slow corners gave 1.63 and 0.36 degrees. In the comparator bench, fed with a pure
-sine through 5 kohm, ph_raw2 came 0.97 ns earlier after the falling zero than ph_raw0 after the rising
+at the fast and slow corners gave 1.63 and 0.36 degrees. In a scratch copy of the comparator bench,
+fed with a pure sine through 5 kohm, ph_raw2 came 0.97 ns earlier after the falling zero than ph_raw0 after the rising
 zero (0.69 degrees). With inn held at a fixed level instead of the low-pass copy, the difference was
 0.13 ns, so the output paths were not the cause.
 
