@@ -3,8 +3,8 @@
 .include $ROOT/circuits/onset_quad.sp
 .include $ROOT/build/rtl/sequencer_xspice.sp
 .param code=115
-* run length: clk_good rises near 19.5 us, and the figures take the cycles after it
-.param tstop=27u
+* run length: clk_good rises by 22 us at every corner, and the figures take at least ten cycles after it
+.param tstop=29u
 .csparam tstop={tstop}
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}

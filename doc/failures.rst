@@ -325,9 +325,10 @@ Fix: scripts/merge_fingers.py merges the parallel fingers of each device in the 
 (280 transistors become 77, with the junction areas summed and every parasitic capacitor kept), and
 the models configuration simulates those netlists. The whole-circuit decks run at reltol=1e-3, which
 moved the frequency, amplitude and THD of ``osc`` at tt by under 0.01% and its quadrature by 0.013
-degree against 1e-4, and ``osc`` stops at 27 us, 7.5 us after clk_good. The same run then took
-4.3 CPU minutes, with the frequency and amplitude within 0.1% of the first run's and the quadrature
-0.02 degree away.
+degree against 1e-4. ``osc`` stopped at 27 us, which took 4.3 CPU minutes at tt with the frequency
+and amplitude within 0.1% of the first run's and the quadrature 0.02 degree away. With the AGC of
+the second build, clk_good rose at 21.9 us at the slow corner, which left fewer than ten cycles
+before 27 us, so ``osc`` now stops at 29 us.
 
 Set amplitude followed temperature and spread over mismatch
 -----------------------------------------------------------
