@@ -50,8 +50,8 @@ build/rtl/sequencer_cells.sp: build/rtl/sequencer_cells.json scripts/cells_to_sp
 		--top sequencer --ports "$(SEQUENCER_PORTS)" --power dvdd --ground vss
 
 # the same netlist as XSPICE gates, for the whole-circuit benches
-build/rtl/sequencer_xspice.sp: build/rtl/sequencer_cells.json scripts/cells_to_xspice.py scripts/yosys_netlist.py
-	python3 scripts/cells_to_xspice.py $< $@ --top sequencer \
+build/rtl/sequencer_xspice.sp: build/rtl/sequencer_cells.json scripts/cells_to_xspice.py scripts/yosys_netlist.py $(STDCELL_LIB)
+	python3 scripts/cells_to_xspice.py $< $@ --top sequencer --liberty $(STDCELL_LIB) \
 		--inputs "ph_raw0 ph_raw1 ph_raw2 ph_raw3 pd" --outputs "ph0 ph1 ph2 ph3 clk_good"
 
 # layouts: each Magic Tcl script writes its cell's GDS

@@ -9,6 +9,7 @@ the script.
 """
 
 import argparse
+import re
 import sys
 
 from yosys_netlist import load
@@ -51,6 +52,29 @@ MODELS = """\
 """
 
 
+def input_capacitances(liberty):
+    """{(cell, pin): capacitance in pF} of every input pin in a Liberty file, read by its layout:
+    'cell (NAME)' at two spaces, 'pin (NAME)' at four and the pin's attributes at six."""
+    found = {}
+    cell = pin = None
+    with open(liberty) as handle:
+        for line in handle:
+            match = re.match(r"^  cell \(\"?([\w]+)\"?\)", line)
+            if match:
+                cell, pin = match.group(1), None
+                continue
+            match = re.match(r"^    pin \(\"?([\w]+)\"?\)", line)
+            if match:
+                pin = match.group(1)
+                continue
+            match = re.match(r"^      capacitance : ([0-9.eE+-]+);", line)
+            if match and cell and pin:
+                found[cell, pin] = float(match.group(1))
+    if not found:
+        sys.exit(f"error: no pin capacitance in {liberty}")
+    return found
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("netlist", help="Yosys JSON netlist")
@@ -60,6 +84,7 @@ def main():
     parser.add_argument("--outputs", required=True, help="output ports in subcircuit order")
     parser.add_argument("--power", default="dvdd")
     parser.add_argument("--ground", default="vss")
+    parser.add_argument("--liberty", required=True, help="Liberty file whose input pin capacitances load the inputs")
     args = parser.parse_args()
 
     inputs, outputs = args.inputs.split(), args.outputs.split()
@@ -102,6 +127,19 @@ def main():
                          f"{net(cell, q)} NULL seq_latch")
         else:
             sys.exit(f"error: cell {kind} has no XSPICE function in this script")
+    # input loads: the bridges draw nothing, so each input carries the cells' pin capacitance
+    capacitances = input_capacitances(args.liberty)
+    loads = {port: 0.0 for port in inputs}
+    for cell in module["cells"].values():
+        if not any(kind == cell["type"] for kind, _ in capacitances):
+            sys.exit(f"error: {cell['type']} has no input pin in the Liberty file")
+        for pin, bits in cell["connections"].items():
+            for bit in bits:
+                port = names.get(bit)
+                if port in loads and (cell["type"], pin) in capacitances:
+                    loads[port] += capacitances[cell["type"], pin]
+    lines += ["", "* the cells' input pin capacitance"]
+    lines += [f"c_{port} {port} {args.ground} {load * 1e3:.3g}f" for port, load in loads.items()]
     lines += ["", MODELS, ".ends", ""]
 
     with open(args.output, "w") as handle:
