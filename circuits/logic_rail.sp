@@ -7,6 +7,7 @@
 * and W/L = 200 keeps the rail's drop to a few mV at the cells' 2 MHz current.
 xhdr dvdd_sw pd_a dvdd dvdd sg13_hv_pmos w=100u l=0.5u ng=10
 xcrail dvdd_sw vss cap_cmim w=26u l=26u                 ; 1 pF takes the cells' switching charge
+xrpd dvdd_sw pd_a vss vss sg13_hv_nmos w=1u l=0.5u       ; holds the rail at vss in power-down, so it never floats
 
 * reset hold
 * The sequencer's reset is pd OR a copy of pd delayed by about 200 ns, so that it asserts at once and is
