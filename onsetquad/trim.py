@@ -1,12 +1,14 @@
 """The trim search of one corner: block benches, the fitted frequency model, and the transistors.
 
 The squarer bench gives the tail current over all codes. The resonator bench runs the two VDBAs in
-their loop, with the damping, the AGC and the loads on w, at codes 48, 115 and 255, and gives the
+their loop, with the damping, the AGC and the loads on w, at codes 48, 115, 140 and 255, and gives the
 frequency at which the AGC settles them. An open-loop bench of one integrator cannot stand in: the
 damping and AGC kick the shared vref by an amount that depends on vctrl, and the loop's frequency
 moves by about 8% for 100 mV of vctrl, so the integrators must settle their own balance. Between the
 fitted codes the model follows the square root of the squarer's tail current,
-f(code) = g(code) sqrt(I_tail(code)), with g interpolated over the code. The model chooses the code
+f(code) = g(code) sqrt(I_tail(code)), with g interpolated over the code. g rises steeply above code
+115 and flattens towards 255, so code 140 is fitted too, which brackets the 2 MHz code at every
+corner. The model chooses the code
 nearest 2.00 MHz, and the whole circuit then runs at that code and both neighbours, while the
 resonator runs once more at that code to give the fit's own error."""
 
@@ -21,9 +23,9 @@ from onsetquad import measure, post
 from onsetquad.spice import STDCELL_SPICE, Environment
 
 TARGET = 2.0e6
-FIT_CODES = (48, 115, 255)
+FIT_CODES = (48, 115, 140, 255)
 # run length and measured window: the AGC settles slower at low codes, where a cycle is longer
-RESONATOR_RUNS = {48: ("30u", "10u"), 115: ("16u", "5u"), 255: ("24u", "3u")}
+RESONATOR_RUNS = {48: ("30u", "10u"), 115: ("16u", "5u"), 140: ("16u", "5u"), 255: ("24u", "3u")}
 TRIM_STOP = "20u"
 
 
