@@ -35,8 +35,17 @@ that netlist as XSPICE digital gates (one or two a cell), the power-down bench r
 transistor level so that their leakage counts, and the sequencer's own bench runs the RTL in Icarus
 through ngspice's d_cosim.
 
-vref comes from a replica in the bias block. Each VDBA's reference gate takes its own RC-filtered
-copy of it, so that one pair's gate kick does not reach the other integrator.
+vref comes from a replica in the bias block. Each VDBA's reference gate, each damping block and the
+AGC take their own RC-filtered copy of it, so that one pair's gate kick does not reach another
+block's reference, and a capacitor charged in power-down lands vref near its level at release.
+
+The logic domain (the sequencer and the down-shifters' dvdd side) sits on a rail switched by a
+thick-oxide PMOS header, which is off in power-down, so that the standard cells' leakage does not
+count against the power-down current. The sequencer's reset is held about 200 ns past the rail's
+rise, and ph[3:0] and clk_good are pulled low while the rail is off.
+
+The two VDBAs and the squarer are drawn in Magic (layout/), each with its own sign-off
+configuration of kind analog, and the whole-circuit benches simulate their extracted netlists.
 
 ## Pins
 
@@ -106,25 +115,29 @@ runs the benches at the three corners, holds every figure to the specification a
 verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands
 on the pending list.
 
-It also needs ngspice 45 with d_cosim, Icarus Verilog, Yosys with read_slang, the IHP SG13G2 kit
-under $PDK_ROOT and Python 3 with NumPy and pytest. On a fresh machine these two commands are all
-that is needed:
+It also needs ngspice 45 with d_cosim, Icarus Verilog, Yosys with read_slang, Magic, the IHP
+SG13G2 kit under $PDK_ROOT and Python 3 with NumPy, pytest and the klayout module. On a fresh machine
+these two commands are all that is needed:
 
-    make osc     # builds the sequencer and runs the whole circuit at the nominal code, typical corner
-    make test    # the tests of the measurement package
+    make osc     # builds the sequencer and the drawn cells and runs the whole circuit at the nominal code, typical corner
+    make test    # the tests of the measurement package and of the layout rule script
 
-`make signoff` runs the whole sign-off, and `.ci/run` is what CI runs (installs, builds, tests and
-signs off every configuration).
+`make signoff` runs the whole sign-off, and `.ci/run` is what CI runs (installs, builds, tests, the
+own layout rule check, and the sign-off of every configuration, with its wall and CPU time). Longer
+runs are make targets whose results are kept in doc/: `make crossings` runs the block benches at the
+corner crossings (doc/crossings.rst) and `make quadrature-split` splits the quadrature error over
+mismatch samples (doc/quadrature.rst).
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | circuits | one hand-written SPICE subcircuit per block, and the top level onset_quad |
+| layout | one Magic Tcl script per drawn cell (squarer, VDBA) and the drawing procedures they share |
 | rtl | the wake-up sequencer in SystemVerilog |
 | benches | ngspice decks, one per bench, and the harness that feeds the whole circuit |
-| onsetquad | the measurement package (frequency, quadrature, THD, wake-up) and the trim command |
-| signoff | the locked limits, the sign-off configuration and the pending list |
-| tests | tests of the measurement package, their cases, and the planted faults |
-| doc | design review findings and design failures |
-| scripts | netlist writers for the synthesised sequencer (SPICE cells, XSPICE gates) and the README's results table |
+| onsetquad | the measurement package (frequency, quadrature, THD, wake-up) and the trim and tuning commands |
+| signoff | the locked limits, the sign-off configurations (models, and one of kind analog per drawn cell), the corner-crossing configuration and the pending list |
+| tests | tests of the measurement package and of the layout rule script, their cases, and the planted faults |
+| doc | design review findings, design failures, the corner crossings, the quadrature split and the layout pictures |
+| scripts | netlist writers for the synthesised sequencer, the finger merge of the extracted netlists, the own layout rule check, the layout pictures, and the tables of results and crossings |
