@@ -274,7 +274,46 @@ offset, against 0.56 at 6:1), and the mirror runs at 0.3 V of overdrive in 3u/48
      - 170.8 mV
 
 The ``agc`` bench over 20 mismatch samples at tt gave set points from 150.4 to 162.0 mV, a sigma of
-2.78 mV against 5 mV.
+2.78 mV against 5 mV, and ``osc`` over 10 samples at tt settled between 154.4 and 158.5 mV (1.44 mV
+sigma). The whole circuit on nominal devices gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - whole circuit (schematic)
+     - tt
+     - slow
+     - fast
+   * - ``osc`` amp_mv (w1, w2)
+     - 155.8 mV (154.4, 155.8)
+     - 139.8 mV (139.8, 140.6)
+     - 173.4 mV (171.2, 173.4)
+   * - ``osc`` vctrl_v
+     - 1.159 V
+     - 1.038 V
+     - 1.294 V
+   * - ``wake`` t_good_us
+     - 20.40
+     - 24.57
+     - 20.29
+   * - ``wake`` freq_error_pct
+     - 0.052
+     - 0.009
+     - 0.026
+   * - ``wake`` amp_settle_us
+     - 12.19
+     - 9.86
+     - 8.96
+
+After release the resonator's DC level follows vref as it rises (about 3 us of time constant at the
+slow corner), and the detector reads the offset of w from vref as amplitude, so vctrl goes to the
+damping side and comes back at only 11 to 17 mV/us, the detector's current at zero amplitude into
+12.6 pF. The amplitude then closes on its set point with the loop's slow pole near the zero (about
+5 us), which is why amp_settle_us is longer than in the first build (2.3 to 7.4 us). ``tune`` at tt
+gave f_top_mhz 4.33 and f_bottom_mhz 0.664, but at code 255 the oscillation stayed collapsed until
+about 15 us while the DC level settled, overshot to 280 mV and was still at 182 mV when the 30 us run
+ended (amp_top_mv 181.8). ``tune`` was not run at the slow and fast corners, and neither were
+``trim`` and ``pd``.
 
 Gate kick on the AGC's copy of vref
 -----------------------------------
