@@ -1,7 +1,7 @@
 # Onset-Quad build: the sequencer for the whole-circuit benches, and the tests
 
 .PHONY: all deps test signoff osc
-all: sequencer
+all: sequencer layout extracted
 
 deps:
 	python3 -m pip install -q -r requirements.txt
@@ -53,3 +53,60 @@ build/rtl/sequencer_cells.sp: build/rtl/sequencer_cells.json scripts/cells_to_sp
 build/rtl/sequencer_xspice.sp: build/rtl/sequencer_cells.json scripts/cells_to_xspice.py scripts/yosys_netlist.py
 	python3 scripts/cells_to_xspice.py $< $@ --top sequencer \
 		--inputs "ph_raw0 ph_raw1 ph_raw2 ph_raw3 pd" --outputs "ph0 ph1 ph2 ph3 clk_good"
+
+# layouts: each Magic Tcl script writes its cell's GDS
+
+MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS = build/layout/squarer.gds build/layout/vdba.gds
+
+.PHONY: layout layout-rules layout-png
+layout: $(LAYOUTS)
+
+# Magic goes on after a Tcl error, so a missing GDS is what tells a failed script.
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	@mkdir -p $(dir $@)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { tail -n 20 build/layout/$*.log; echo "$< wrote no GDS"; exit 1; }
+
+# extracted netlists of the drawn cells, their parallel fingers merged for the whole-circuit runs
+EXTRACTED = build/extracted/squarer_merged.spice build/extracted/vdba_merged.spice
+
+.PHONY: extracted
+extracted: $(EXTRACTED)
+
+build/extracted/%_merged.spice: build/layout/%.gds circuits/%.sp signoff/%.toml scripts/merge_fingers.py
+	signoff extract signoff/$*.toml $*
+	python3 scripts/merge_fingers.py build/extracted/$*.spice $@
+
+# own check of LU.b and the wide-metal spacing rules on the drawn cells
+layout-rules: layout
+	python3 scripts/layout_rules.py $(LAYOUTS)
+
+# pictures of the drawn cells in doc/, committed
+layout-png: $(LAYOUTS:build/layout/%.gds=doc/%.png)
+
+doc/%.png: build/layout/%.gds scripts/layout_png.py
+	python3 scripts/layout_png.py $< $@
+
+# corner crossings: each block's shortest bench once at the crossings of the specification's ranges,
+# outside the sign-off; doc/crossings.rst is written from the run
+CROSSING_BENCHES = dac_bits squarer headroom vdba_gm damp agc agc_loop comparator level logic pd dc
+CROSSING_CORNERS = ss_cold,ff_hot_3v0,ss_bcs,ff_wcs
+
+.PHONY: crossings
+crossings: all
+	@mkdir -p build/crossings
+	signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+		--out build/crossings/sim -j 4 | tee build/crossings/run.txt
+	python3 scripts/crossings_table.py build/crossings/run.txt doc/crossings_table.rst
+
+# quadrature over mismatch samples, split into the sines' part and the comparators' part (outside CI)
+
+QUADRATURE_SAMPLES ?= 10
+
+.PHONY: quadrature-split
+quadrature-split: all deps
+	signoff sim signoff/onset_quad.toml osc --corner tt --samples $(QUADRATURE_SAMPLES) --out build/quadrature -j 2
+	python3 scripts/quadrature_split.py build/quadrature/spec/osc > build/quadrature/split.md
+	cat build/quadrature/split.md

@@ -27,15 +27,15 @@ xsq ibsq ia itail_i itail_q ibf_i ibf_q idamp_i idamp_q iref_rep ia_gate pd avdd
 
 * tail load as in the VDBA, measured at its source
 vtail avdd tails 0
-xlti itail_i itail_i tails tails sg13_hv_pmos w=240u l=2u ng=12
+xlti itail_i itail_i tails tails sg13_hv_pmos w=80u l=2u ng=4
 
 * other loads
-xltq itail_q itail_q avdd avdd sg13_hv_pmos w=240u l=2u ng=12
-xlfi ibf_i ibf_i avdd avdd sg13_hv_pmos w=92u l=2u ng=4
-xlfq ibf_q ibf_q avdd avdd sg13_hv_pmos w=92u l=2u ng=4
-xldi idamp_i idamp_i avdd avdd sg13_hv_pmos w=10u l=2u
-xldq idamp_q idamp_q avdd avdd sg13_hv_pmos w=10u l=2u
-xlr iref_rep iref_rep avdd avdd sg13_hv_pmos w=7.5u l=4u
+xltq itail_q itail_q avdd avdd sg13_hv_pmos w=80u l=2u ng=4
+xlfi ibf_i ibf_i avdd avdd sg13_hv_pmos w=24u l=2u
+xlfq ibf_q ibf_q avdd avdd sg13_hv_pmos w=24u l=2u
+xldi idamp_i idamp_i avdd avdd sg13_hv_pmos w=48u l=4u
+xldq idamp_q idamp_q avdd avdd sg13_hv_pmos w=48u l=4u
+xlr iref_rep iref_rep avdd avdd sg13_hv_pmos w=5u l=2u
 
 .control
 set num_threads=1
@@ -44,7 +44,6 @@ set store = $curplot
 let ib = vector(256)
 let itail = vector(256)
 let ia = vector(256)
-let loop = vector(256)
 let high = 3.3
 echo "code ib_ua itail_ua" > sq_table.txt
 
@@ -72,14 +71,11 @@ while c < 256
   set v2 = "$&cur"
   let cur = i(via)
   set v3 = "$&cur"
-  let cur = @n.xsq.xm3.nsg13_hv_pmos[ids]
-  set v4 = "$&cur"
   destroy $curplot
   setplot $store
   let ib[c] = $v1
   let itail[c] = $v2
   let ia[c] = $v3
-  let loop[c] = $v4
   let ibu = 1e6 * ib[c]
   let itu = 1e6 * itail[c]
   echo "$&c $&ibu $&itu" >> sq_table.txt
@@ -94,11 +90,9 @@ let err = 100 * abs(y - kfit * x) / (kfit * x)
 let errmax = vecmax(err)
 let err48 = err[0]
 let err115 = err[115 - 48]
-let loopmin = 1e6 * vecmin(loop)
 echo "sq_k = $&kfit"
 echo "sq_err_max_pct = $&errmax"
 echo "sq_err48_pct = $&err48"
 echo "sq_err115_pct = $&err115"
-echo "loop_min_ua = $&loopmin"
 .endc
 .end
