@@ -95,21 +95,22 @@ xSjp ka pd k avdd sg13_hv_pmos w=4u l=0.5u
 * The damping's zero sits at a third of avdd, so the window is cut from avdd by a divider of the same
 * rhigh strip, and each clamp device has a replica of the same size at the same current, which takes
 * its threshold out of the clamp level. A window from threshold drops moved with the corner, closed to
-* 0.95 to 1.0 V at the fast corner and left the zero outside it. The high tap sits at 0.42 avdd because
-* the loop settles at 0.36 avdd at the fast corner, where a tap at 0.39 avdd leaked 7 nA into vctrl and
-* lifted the set point by 5 mV.
+* 0.95 to 1.0 V at the fast corner and left the zero outside it.
+* The loop settles at up to 0.38 avdd at the fast corner, where a high clamp at 0.39 avdd with a 0.1 uA
+* replica leaked 8 nA from vctrl and lifted the set point by 5 mV. The high tap sits at 0.42 avdd and
+* its replica runs at 25 nA, which leaves under 1 nA there.
 xSd td pd avdd avdd sg13_hv_pmos w=2u l=0.5u            ; opens the divider in power-down
 xRd1 td th vss rhigh w=0.5u l=352u                      ; 1.65 Mohm in all, 2 uA at 3.3 V
 xRd2 th tl vss rhigh w=0.5u l=111u                      ; high tap near 0.42 avdd
 xRd3 tl vss vss rhigh w=0.5u l=144u                     ; low tap near 0.24 avdd
 
-* replica currents, 0.1 uA each, small against the divider so that the taps stay put
-xMrs ns ib avdd avdd sg13_hv_pmos w=1u l=12u            ; 1:24 of ib
+* replica currents, small against the divider so that the taps stay put
+xMrs ns ib avdd avdd sg13_hv_pmos w=1u l=48u            ; 25 nA, 1:100 of ib
 xMrn ns ns vss vss sg13_hv_nmos w=1u l=4u
 xMrh gh ns vss vss sg13_hv_nmos w=1u l=4u               ; sinks the high replica
-xMrl gl ib avdd avdd sg13_hv_pmos w=1u l=12u            ; feeds the low replica
+xMrl gl ib avdd avdd sg13_hv_pmos w=1u l=12u            ; 0.1 uA, feeds the low replica
 
-* high clamp, most damping: conducts 0.1 uA at vctrl = th, more above
+* high clamp, most damping: conducts 25 nA at vctrl = th, more above
 xMhd gh gh th th sg13_hv_pmos w=16u l=4u                ; replica of xMch
 xMch vss gh vctrl vctrl sg13_hv_pmos w=16u l=4u
 
