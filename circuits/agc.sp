@@ -81,11 +81,14 @@ xMnb vcn vcn vss vss sg13_hv_nmos w=1u l=50u            ; about 0.55 V above the
 * 0.35 pF against 12.6 pF, and the zero sits below a third of the crossover at the fast corner while the
 * pole stays above four times it at the slow corner.
 xRz vctrl k vss rppd w=0.5u l=865u                      ; about 440 kohm
-xCa ka vss cap_cmim w=56.2u l=56.2u                     ; 4.7 pF, sets the release preset with Cb and the load
-xCb k vss cap_cmim w=72.4u l=72.4u                      ; 7.9 pF, 12.6 pF in all with Ca
+xCa ka vss cap_cmim w=53.2u l=53.2u                     ; 4.25 pF, sets the release preset with Cb and the load
+xCb k vss cap_cmim w=74.6u l=74.6u                      ; 8.35 pF, 12.6 pF in all with Ca
 
-* Ca is charged to avdd and Cb emptied in power-down. At release they are joined,
-* so the shared charge lands vctrl a little on the damping side of its settled level, with no static current.
+* Ca is charged to avdd and Cb emptied in power-down. At release they are joined, and the shared charge
+* lands vctrl at a third of avdd, a little on the growing side of where the loop settles (0.35 to 0.38
+* avdd), with no static current. While vref and the resonator's DC level rise, the detector reads w's
+* offset from vref as amplitude, and a preset on the damping side held the amplitude near 90 mV until
+* 5 us, so that the comparators' first edge came 1.4 us later at tt.
 xSka ka pdb avdd avdd sg13_hv_pmos w=1u l=0.5u
 xSk k pd vss vss sg13_hv_nmos w=1u l=0.5u
 xSjn ka pdb k vss sg13_hv_nmos w=4u l=0.5u
