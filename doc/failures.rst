@@ -333,7 +333,7 @@ Set amplitude followed temperature and spread over mismatch
 -----------------------------------------------------------
 
 This is the fix of "Amplitude above 180 mV at the fast corner". Before the change, ``osc`` on the
-current top level settled at 121.5 mV at the slow corner and 194.4 mV at the fast corner
+top level of that time settled at 121.5 mV at the slow corner and 194.4 mV at the fast corner
 (schematic). The AGC now compares the narrow-device currents (y) of the two quadrature cells with
 those of two replica cells of the same size, one driven by a DC step V_R and one with both inputs
 on the same tap. The two sums are equal when the amplitude equals V_R, whatever the cells'
@@ -355,59 +355,60 @@ offset, against 0.56 at 6:1), and the mirror runs at 0.3 V of overdrive in 3u/48
      - slow
      - fast
    * - ``agc`` amp_set_mv, vctrl held at the damping's zero
-     - 154.6 mV
-     - 140.0 mV
-     - 169.2 mV
+     - 154.5 mV
+     - 139.9 mV
+     - 168.9 mV
    * - ``agc`` amp_set_mv at 3.0 V and 3.6 V
-     - 141.5, 167.5 mV
-     - 140.0, 164.8 mV
-     - 143.2, 169.2 mV
+     - 141.3, 167.4 mV
+     - 139.9, 164.8 mV
+     - 142.4, 168.9 mV
    * - ``agc_loop`` amp_set_mv, vctrl where the loop settles
-     - 155.3 mV
-     - 140.0 mV
-     - 170.8 mV
+     - 154.9 mV
+     - 139.9 mV
+     - 169.6 mV
 
-The ``agc`` bench over 20 mismatch samples at tt gave set points from 150.4 to 162.0 mV, a sigma of
-2.78 mV against 5 mV, and ``osc`` over 10 samples at tt settled between 154.4 and 158.5 mV (1.44 mV
-sigma). The whole circuit on nominal devices gave:
+The ``agc`` bench over 20 mismatch samples at tt gave set points from 150.3 to 161.9 mV, a sigma of
+2.77 mV against 5 mV. The whole circuit, with the drawn VDBA and squarer, gave:
 
 .. list-table::
    :header-rows: 1
 
-   * - whole circuit (schematic)
+   * - whole circuit (schematic AGC)
      - tt
      - slow
      - fast
    * - ``osc`` amp_mv (w1, w2)
-     - 155.8 mV (154.4, 155.8)
-     - 139.8 mV (139.8, 140.6)
-     - 173.4 mV (171.2, 173.4)
+     - 156.8 mV (155.4, 156.8)
+     - 141.5 mV (141.5, 142.2)
+     - 173.8 mV (171.7, 173.8)
    * - ``osc`` vctrl_v
-     - 1.159 V
-     - 1.038 V
-     - 1.294 V
+     - 1.202 V
+     - 1.071 V
+     - 1.352 V
    * - ``wake`` t_good_us
-     - 20.40
-     - 24.57
-     - 20.29
+     - 19.70
+     - 21.46
+     - 18.64
    * - ``wake`` freq_error_pct
-     - 0.052
-     - 0.009
-     - 0.026
+     - 0.086
+     - 0.066
+     - 0.072
    * - ``wake`` amp_settle_us
-     - 12.19
-     - 9.86
-     - 8.96
+     - 12.34
+     - 12.07
+     - 13.13
 
-After release the resonator's DC level follows vref as it rises (about 3 us of time constant at the
-slow corner), and the detector reads the offset of w from vref as amplitude, so vctrl goes to the
-damping side and comes back at only 11 to 17 mV/us, the detector's current at zero amplitude into
-12.6 pF. The amplitude then closes on its set point with the loop's slow pole near the zero (about
-5 us), which is why amp_settle_us is longer than in the first build (2.3 to 7.4 us). ``tune`` at tt
-gave f_top_mhz 4.33 and f_bottom_mhz 0.664, but at code 255 the oscillation stayed collapsed until
-about 15 us while the DC level settled, overshot to 280 mV and was still at 182 mV when the 30 us run
-ended (amp_top_mv 181.8). ``tune`` was not run at the slow and fast corners, and neither were
-``trim`` and ``pd``.
+The ``osc`` runs at tt and slow ran to 32 us (``--at tstop=32u``), because at the slow corner clk_good
+rises 22.5 us into the run and the deck's 27 us leave fewer than the ten settled cycles that its
+figures need. The same holds with the first build's AGC, whose clk_good rose 24.7 us into the run.
+
+After release the resonator's DC level follows vref as it rises, and the detector reads the offset of
+w from vref as amplitude. The loop then closes on its set point with its slow pole near the zero
+(about 5 us), which is why amp_settle_us is longer than in the first build (2.3 to 7.4 us). ``tune``
+at tt, run before the drawn VDBA and the preset below, gave f_top_mhz 4.33 and f_bottom_mhz 0.664,
+but at code 255 the oscillation stayed collapsed until about 15 us while the DC level settled,
+overshot to 280 mV and was still at 182 mV when the 30 us run ended (amp_top_mv 181.8). ``tune`` was
+not run again, nor at the slow and fast corners, and ``trim`` and ``pd`` were not run.
 
 Gate kick on the AGC's copy of vref
 -----------------------------------
@@ -421,8 +422,8 @@ kick, about 2.5% on the set point, and the divider ratio takes that into account
 
 A 2.5 pF cmim on the AGC's vref input cut the kick to 2.3 mV, but it loads vref, which rises after
 release with a time constant of about 3 us at the slow corner through the bias block's divider and
-the five filtered copies. ``wake`` at the slow corner gave t_good_us 24.94 and amp_settle_us 11.26
-with the capacitor and 24.57 and 9.86 without it, so it was taken out.
+the five filtered copies. On the top level of that time, ``wake`` at the slow corner gave t_good_us
+24.94 and amp_settle_us 11.26 with the capacitor and 24.57 and 9.86 without it, so it was taken out.
 
 Amplitude loop's phase margin under 45 degrees
 ----------------------------------------------
@@ -432,44 +433,61 @@ vctrl unloaded and a typed operating point. The zero resistor was rhigh, whose v
 corner is 2.4 times that at the fast corner, and both the zero and the crossover moved with it. The
 bench now takes vctrl, vref, the set amplitude and the envelope's gain from its own transistor runs
 (the resonator opened at the n input of vdba i, and an agc with its sines from sources), and loads
-vctrl with both damping blocks and the wire. Its vctrl agrees with that of ``osc`` within 6 mV at
-every corner.
+vctrl with both damping blocks and the wire. Its vctrl lies within 8 mV of that of ``osc`` at every
+corner.
 
 The zero resistor is now rppd (about 20% between the corners) at 440 kohm with 12.6 pF, and the
-ripple pole is left to the 0.26 pF of damping gates and wire on vctrl. The crossover still moves by
+ripple pole is left to the 0.27 pF of damping gates and wire on vctrl. The crossover still moves by
 a factor of 2.2 between the slow and fast corners, because the detector's gain falls with
-temperature, so the capacitor ratio is near 48 rather than 12.
+temperature, so the capacitor ratio is near 47 rather than 12.
 
 .. list-table::
    :header-rows: 1
 
-   * - ``agc_loop`` (schematic)
+   * - ``agc_loop`` (schematic AGC, drawn VDBA)
      - tt
      - slow
      - fast
    * - pm_deg
-     - 71.2
-     - 70.0
-     - 68.0
+     - 71.0
+     - 69.8
+     - 67.9
    * - xover_khz
-     - 193.7
-     - 260.1
-     - 116.6
+     - 198.6
+     - 265.5
+     - 119.2
    * - zero_khz
-     - 31.2
-     - 26.8
-     - 36.3
+     - 31.5
+     - 27.0
+     - 36.8
    * - pole_khz
-     - 1455
-     - 1347
-     - 1570
+     - 1411
+     - 1312
+     - 1512
 
 High clamp leaked into vctrl at the fast corner
 -----------------------------------------------
 
 With the clamp window's high tap at 0.39 avdd, ``agc_loop`` at the fast corner gave a set point of
-175.5 mV at the loop's vctrl of 1.30 V. The high clamp conducts 0.1 uA at its tap and the loop
-settles only 0.12 V below it at the fast corner, so about 8 nA leaked from vctrl. The high tap went
-to 0.42 avdd, and the set point at the loop's vctrl is 170.8 mV. A wider window leaves vctrl further
-to come down after release: a scratch copy of the ``wake`` deck at the slow corner with the tap at
-0.39 avdd gave t_good_us 24.09, against 24.57 at 0.42 avdd.
+175.5 mV at the loop's vctrl of 1.30 V. The high clamp conducts its replica's 0.1 uA at the tap, and
+the loop settles only 0.12 V below it at the fast corner, so about 8 nA leaked from vctrl. With the
+tap at 0.42 avdd the set point came to 170.8 mV, but on the drawn VDBA the loop settles at 1.36 V
+(0.38 avdd) at the fast corner, and the set point rose again to 174.4 mV. The high clamp's replica
+now runs at 25 nA, which gives 169.6 mV there.
+
+A wider window leaves vctrl further to come down after release: a scratch copy of the ``wake`` deck
+at the slow corner, on the top level before the drawn VDBA, gave t_good_us 24.09 with the tap at
+0.39 avdd against 24.57 at 0.42 avdd.
+
+Damping-side preset delayed clk_good
+------------------------------------
+
+With the drawn VDBA, ``osc`` at tt (run to 32 us) gave clk_good at 20.95 us after release, against
+19.56 us with the first build's AGC on the same top level. The preset put vctrl at 0.37 avdd, a
+little on the damping side. While vref and the resonator's DC level rose, the detector read the
+offset of w from vref as amplitude, and its current through the zero resistor lifted vctrl to
+1.37 V. The amplitude stayed near 90 mV until 5 us, below what the comparators need while their
+low-pass copies lag the rising DC level, and their first edge came at 6.2 us instead of 4.7 us.
+The preset is now a third of avdd, a little on the growing side: ``osc`` at tt gave clk_good at
+19.70 us, and ``wake`` at the slow corner 21.46 us against 22.97 us. ``osc`` at the slow corner with
+the first build's AGC gave 23.72 us.
