@@ -76,9 +76,9 @@ xMnb vcn vcn vss vss sg13_hv_nmos w=1u l=50u            ; about 0.55 V above the
 
 * integrator with zero and ripple pole
 * The zero resistor is rppd, whose value moves by about 20% between the slow and fast corners where
-* rhigh's moves by a factor of 2.4. The crossover itself moves by about 2 (the detector's gain falls
+* rhigh's moves by a factor of 2.4. The crossover itself moves by about 2.2 (the detector's gain falls
 * with temperature), so the ripple pole is left to the damping gates and the wire on vctrl alone, about
-* 0.35 pF against 12.6 pF, and the zero sits below a third of the crossover at the fast corner while the
+* 0.27 pF against 12.6 pF, and the zero sits below a third of the crossover at the fast corner while the
 * pole stays above four times it at the slow corner.
 xRz vctrl k vss rppd w=0.5u l=865u                      ; about 440 kohm
 xCa ka vss cap_cmim w=53.2u l=53.2u                     ; 4.25 pF, sets the release preset with Cb and the load
