@@ -76,16 +76,19 @@ xMnb vcn vcn vss vss sg13_hv_nmos w=1u l=50u            ; about 0.55 V above the
 
 * integrator with zero and ripple pole
 * The zero resistor is rppd, whose value moves by about 20% between the slow and fast corners where
-* rhigh's moves by a factor of 2.4. The crossover itself moves by about 2 (the detector's gain falls
+* rhigh's moves by a factor of 2.4. The crossover itself moves by about 2.2 (the detector's gain falls
 * with temperature), so the ripple pole is left to the damping gates and the wire on vctrl alone, about
-* 0.35 pF against 12.6 pF, and the zero sits below a third of the crossover at the fast corner while the
+* 0.27 pF against 12.6 pF, and the zero sits below a third of the crossover at the fast corner while the
 * pole stays above four times it at the slow corner.
 xRz vctrl k vss rppd w=0.5u l=865u                      ; about 440 kohm
-xCa ka vss cap_cmim w=56.2u l=56.2u                     ; 4.7 pF, sets the release preset with Cb and the load
-xCb k vss cap_cmim w=72.4u l=72.4u                      ; 7.9 pF, 12.6 pF in all with Ca
+xCa ka vss cap_cmim w=53.2u l=53.2u                     ; 4.25 pF, sets the release preset with Cb and the load
+xCb k vss cap_cmim w=74.6u l=74.6u                      ; 8.35 pF, 12.6 pF in all with Ca
 
-* Ca is charged to avdd and Cb emptied in power-down. At release they are joined,
-* so the shared charge lands vctrl a little on the damping side of its settled level, with no static current.
+* Ca is charged to avdd and Cb emptied in power-down. At release they are joined, and the shared charge
+* lands vctrl at a third of avdd, a little on the growing side of where the loop settles (0.35 to 0.38
+* avdd), with no static current. While vref and the resonator's DC level rise, the detector reads w's
+* offset from vref as amplitude, and a preset on the damping side held the amplitude near 90 mV until
+* 5 us, so that the comparators' first edge came 1.4 us later at tt.
 xSka ka pdb avdd avdd sg13_hv_pmos w=1u l=0.5u
 xSk k pd vss vss sg13_hv_nmos w=1u l=0.5u
 xSjn ka pdb k vss sg13_hv_nmos w=4u l=0.5u
@@ -95,21 +98,22 @@ xSjp ka pd k avdd sg13_hv_pmos w=4u l=0.5u
 * The damping's zero sits at a third of avdd, so the window is cut from avdd by a divider of the same
 * rhigh strip, and each clamp device has a replica of the same size at the same current, which takes
 * its threshold out of the clamp level. A window from threshold drops moved with the corner, closed to
-* 0.95 to 1.0 V at the fast corner and left the zero outside it. The high tap sits at 0.42 avdd because
-* the loop settles at 0.36 avdd at the fast corner, where a tap at 0.39 avdd leaked 7 nA into vctrl and
-* lifted the set point by 5 mV.
+* 0.95 to 1.0 V at the fast corner and left the zero outside it.
+* The loop settles at up to 0.38 avdd at the fast corner, where a high clamp at 0.39 avdd with a 0.1 uA
+* replica leaked 8 nA from vctrl and lifted the set point by 5 mV. The high tap sits at 0.42 avdd and
+* its replica runs at 25 nA, which leaves under 1 nA there.
 xSd td pd avdd avdd sg13_hv_pmos w=2u l=0.5u            ; opens the divider in power-down
 xRd1 td th vss rhigh w=0.5u l=352u                      ; 1.65 Mohm in all, 2 uA at 3.3 V
 xRd2 th tl vss rhigh w=0.5u l=111u                      ; high tap near 0.42 avdd
 xRd3 tl vss vss rhigh w=0.5u l=144u                     ; low tap near 0.24 avdd
 
-* replica currents, 0.1 uA each, small against the divider so that the taps stay put
-xMrs ns ib avdd avdd sg13_hv_pmos w=1u l=12u            ; 1:24 of ib
+* replica currents, small against the divider so that the taps stay put
+xMrs ns ib avdd avdd sg13_hv_pmos w=1u l=48u            ; 25 nA, 1:100 of ib
 xMrn ns ns vss vss sg13_hv_nmos w=1u l=4u
 xMrh gh ns vss vss sg13_hv_nmos w=1u l=4u               ; sinks the high replica
-xMrl gl ib avdd avdd sg13_hv_pmos w=1u l=12u            ; feeds the low replica
+xMrl gl ib avdd avdd sg13_hv_pmos w=1u l=12u            ; 0.1 uA, feeds the low replica
 
-* high clamp, most damping: conducts 0.1 uA at vctrl = th, more above
+* high clamp, most damping: conducts 25 nA at vctrl = th, more above
 xMhd gh gh th th sg13_hv_pmos w=16u l=4u                ; replica of xMch
 xMch vss gh vctrl vctrl sg13_hv_pmos w=16u l=4u
 
