@@ -99,7 +99,9 @@ stays in the pending list of the sign-off until the bench exists.
        corner: a device of the VDBAs leaves saturation over part
        of the cycle at code 255, although f(255) still rises past 4 MHz. The VDBA was resized for it
        (R6 and the failure notes), and the project row headroom_top now holds headroom_top_mv at
-       least 0 at every corner. The trim's model is fitted at codes 48, 115 and 255 (R14).
+       least 0 at every corner. The trim's model is fitted at codes 48, 115, 140 and 255 (R14). At the
+       fast corner the amplitude at code 255 is not held: vctrl sits on the AGC's high clamp and the
+       sines reach 279 mV (failure notes); f(255) and the headroom are met there.
    * - R11
      - A replica of one detector cell at V_R cannot balance two quadrature cells, so the set point
        lands near 410 mV, or at sqrt(2) V_R with a doubled mirror.
@@ -121,8 +123,12 @@ stays in the pending list of the sign-off until the bench exists.
      - The 2.15 degrees of quadrature error at tt are systematic and lie after the resonator, in
        the rise paths of out and outb, which the old skew row did not compare.
      - breaks quadrature_mismatch
-     - Matched rise paths of out and outb, a skew row on out's rise against outb's rise, damping and
-       AGC on their own filtered copies of vref, and osc printing each part of the error.
+     - A skew row on out's rise against outb's rise, damping and AGC on their own filtered copies of
+       vref, and osc printing each part of the error. With those parts apart, the rise paths differed
+       by only 0.18 ns; the error came from the comparator's input pair, whose well on the tail gave
+       the low-pass copy a half-wave kick that moved the falling crossing. The pair's well went to
+       avdd with a kick-balance pair, and the down-shifter's outputs were made stronger for the
+       uneven loads of ph_raw0 and ph_raw2.
      - ``osc`` (quad_error_deg with the sines' own error and each phase's delay) at every corner and
        over 20 samples; ``comparator`` cmp_skew_ns (row comparator_skew); ``make quadrature-split``,
        recorded in doc/quadrature.rst.
@@ -133,8 +139,8 @@ stays in the pending list of the sign-off until the bench exists.
      - The rest was found to be the loop's dependence on where the AGC settles vctrl (about 7% of
        frequency for 100 mV at tt), which a bench of one integrator at a fixed vctrl cannot see. The
        model is fitted from the ``resonator`` bench, the two VDBAs in their loop with damping, AGC,
-       comparators and wire loads, at codes 48, 115 and 255; the trim still tries the model's code
-       and its two neighbours.
+       comparators and wire loads, at codes 48, 115, 140 and 255; the trim still tries the model's
+       code and its two neighbours.
      - ``trim`` model_error_pct (row model_agreement) and fit_error_pct, the model against the
        resonator at the trim's own code, at every corner.
    * - R15

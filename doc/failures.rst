@@ -571,3 +571,17 @@ low-pass copies lag the rising DC level, and their first edge came at 6.2 us ins
 The preset is now a third of avdd, a little on the growing side: ``osc`` at tt gave clk_good at
 19.70 us, and ``wake`` at the slow corner 21.46 us against 22.97 us. ``osc`` at the slow corner with
 the first build's AGC gave 23.72 us.
+
+Amplitude not held at code 255 at the fast corner
+-------------------------------------------------
+
+``tune`` at the fast corner on the extracted core gave f_top_mhz 4.163 with the amplitude at code 255
+at 278.6 mV and vctrl at 1.51 V, which is the AGC's high clamp (0.42 avdd): at the top of the tuning
+range the loop needs more damping than the clamp window allows, and the amplitude rises until the
+pair's compression holds it. At tt vctrl settled at 1.294 V and 168 mV, and at the slow corner at
+1.160 V and 147 mV. The damping needed grows with the code at every corner (at tt 1.16 V at code 48,
+1.21 V at code 115 and 1.29 V at code 255), which the squarer's copies were meant to prevent; the
+cause is not found yet.
+
+Not fixed yet. No row of the specification judges the amplitude away from the nominal code, and
+f(255) and the code-255 headroom are met there, so it is listed here and in the design review's S1.

@@ -1,16 +1,14 @@
 """The trim search of one corner: block benches, the fitted frequency model, and the transistors.
 
 The squarer bench gives the tail current over all codes. The resonator bench runs the two VDBAs in
-their loop, with the damping, the AGC and the loads on w, at codes 48, 115, 140 and 255, and gives the
-frequency at which the AGC settles them. An open-loop bench of one integrator cannot stand in: the
-damping and AGC kick the shared vref by an amount that depends on vctrl, and the loop's frequency
-moves by about 8% for 100 mV of vctrl, so the integrators must settle their own balance. Between the
-fitted codes the model follows the square root of the squarer's tail current,
+their loop, with the damping, the AGC and the loads on w, at codes 48, 115, 140 and 255, and gives
+the frequency at which the AGC settles them. An open-loop bench of one integrator cannot stand in:
+its gain moves by about 7% for 100 mV of vctrl, and only the closed loop finds the vctrl where it
+settles. Between the fitted codes the model follows the square root of the squarer's tail current,
 f(code) = g(code) sqrt(I_tail(code)), with g interpolated over the code. g rises steeply above code
 115 and flattens towards 255, so code 140 is fitted too, which brackets the 2 MHz code at every
-corner. The model chooses the code
-nearest 2.00 MHz, and the whole circuit then runs at that code and both neighbours, while the
-resonator runs once more at that code to give the fit's own error."""
+corner. The model chooses the code nearest 2.00 MHz, and the whole circuit then runs at that code
+and both neighbours, while the resonator runs once more at that code to give the fit's own error."""
 
 import json
 import math
