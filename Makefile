@@ -91,14 +91,14 @@ doc/%.png: build/layout/%.gds scripts/layout_png.py
 
 # corner crossings: each block's shortest bench once at the crossings of the specification's ranges,
 # outside the sign-off; doc/crossings.rst is written from the run
-CROSSING_BENCHES = dac_bits squarer headroom vdba_gm damp agc agc_loop comparator level logic pd dc
+CROSSING_BENCHES = dac_bits squarer headroom vdba_gm damp agc agc_loop comparator level logic pd dc wake
 CROSSING_CORNERS = ss_cold,ff_hot_3v0,ss_bcs,ff_wcs
 
 .PHONY: crossings
 crossings: all
 	@mkdir -p build/crossings
 	signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
-		--out build/crossings/sim -j 4 | tee build/crossings/run.txt
+		--out build/crossings/sim -j 3 | tee build/crossings/run.txt
 	python3 scripts/crossings_table.py build/crossings/run.txt doc/crossings_table.rst
 
 # quadrature over mismatch samples, split into the sines' part and the comparators' part (outside CI)

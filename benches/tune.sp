@@ -44,7 +44,8 @@ tran 2n $&tstop 0 2n
 set numdgt=12
 wrdata tune.txt v(xtop.xdut.w1) v(xtop.xdut.w2) v(xtop.xdut.vctrl)
 
-* over the last 10 us, once the amplitude has settled, for the tail, the pair and the mirror
+* over the last 10 us, for the tail, the pair and the mirror (at code 255 the amplitude is still
+* falling there, which the tune command describes)
 let late = time ge tlate
 let margin_tail = 10
 let margin_pair = 10

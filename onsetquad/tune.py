@@ -7,8 +7,14 @@ from onsetquad import measure, post
 from onsetquad.spice import Environment
 
 CODES = {"top": 255, "bottom": 48}
-STOP = {"top": "30u", "bottom": "40u"}
-# the settled window holds at least ten cycles at each code
+# At code 255 the amplitude overshoots at start-up and falls back with a time constant of about 5 us.
+# In the 30 us runs of the full sign-off run of 2026-12-25 it stood 3 to 30 mV (tt, fast) higher over
+# 14 to 24 us than over 25 to 28 us, with the frequency 0.1 to 0.2% lower. The 24 us run takes its
+# figures over 14 to 24 us, at that larger amplitude, which lowers both f_top and the headroom: they
+# err on the safe side, and the run costs a fifth less time on the sign-off's longest path.
+STOP = {"top": "24u", "bottom": "40u"}
+# the figures' window holds at least ten cycles at each code: 10 us at code 255 (over 40 cycles) and
+# 20 us at code 48 (over 11 cycles)
 SETTLED = {"top": 10e-6, "bottom": 20e-6}
 
 

@@ -19,8 +19,16 @@ FIGURES = {
     "logic": ["edges_to_good", "glitches_before_good", "reset_margin_ns", "rail_rise_ns"],
     "pd": ["i_avdd_ua", "i_dvdd_ua", "i_total_ua"],
     "dc": ["w1_offset_mv", "w2_offset_mv", "vref_v"],
+    "wake": ["t_good_us", "freq_error_pct", "amp_settle_us", "amp_final_mv", "f_settled_mhz"],
 }
 LINE = re.compile(r"^(\w+) (\w+)(?: [^:]*)?: (.*)$")
+
+
+def number(text):
+    try:
+        return float(text)
+    except ValueError:
+        return text.strip()
 
 
 def parse(text):
@@ -31,9 +39,10 @@ def parse(text):
         if not match or match.group(1) not in FIGURES:
             continue
         bench, corner, rest = match.groups()
-        pairs = re.findall(r"(\w+)=([-+0-9.eE]+)(?:,|$)", rest)
+        pairs = re.findall(r"(\w+)=([^,]+)(?:, |$)", rest)
         if pairs:
-            runs.setdefault(bench, {})[corner] = {name: float(value) for name, value in pairs}
+            # a figure printed more than once comes as its range, a..b, and stays text
+            runs.setdefault(bench, {})[corner] = {name: number(value) for name, value in pairs}
         else:
             runs.setdefault(bench, {})[corner] = rest.strip()
     return runs
@@ -53,7 +62,8 @@ def table(runs, corners):
                 elif isinstance(result, str):
                     cell = "failed"
                 elif name in result:
-                    cell = f"{result[name]:.4g}"
+                    value = result[name]
+                    cell = f"{value:.4g}" if isinstance(value, float) else value
                 else:
                     cell = "not printed"
                 lines.append(f"     - {cell}")
