@@ -42,8 +42,10 @@ cl3 ph3 0 15f
 clg clk_good 0 15f
 
 * The standard cells' PSP models stop the run with "timestep too small" at the reset release and at
-* phase edges unless the truncation error is held tighter than ngspice's default (trtol=7).
-.option method=gear reltol=1e-4 trtol=1
+* phase edges unless the truncation error is held tighter than ngspice's default (trtol=7). trtol=1
+* still stopped at the reset release with ss devices and bcs passives (a crossing outside the sign-off's
+* corners); 0.3 ran through there and at tt, slow and fast.
+.option method=gear reltol=1e-4 trtol=0.3
 .control
 set num_threads=1
 save pd dvdd pd_seq dvdd_sw ph_raw0 ph0 ph1 ph2 ph3 clk_good i(vdvdd) i(vcells)

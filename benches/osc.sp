@@ -3,13 +3,9 @@
 .include $ROOT/circuits/onset_quad.sp
 .include $ROOT/build/rtl/sequencer_xspice.sp
 .param code=115
-* run length: the run stops 7 us (about 13 cycles) after clk_good rises, which it does by 22 us at
-* every corner, and at tstop at the latest; the figures take the cycles after clk_good
+* run length: clk_good rises by 22 us at every corner, and the figures take at least ten cycles after it
 .param tstop=29u
-.param after_good=7u
 .csparam tstop={tstop}
-.csparam after_good={after_good}
-.csparam good_level={dvdd/2}
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 xh avdd dvdd ph0 ph1 ph2 ph3 clk_good pd harness code={code} release=1u
@@ -20,12 +16,7 @@ xh avdd dvdd ph0 ph1 ph2 ph3 clk_good pd harness code={code} release=1u
 .control
 set num_threads=1
 save v(xh.xdut.w1) v(xh.xdut.w2) v(xh.xdut.vctrl) v(ph0) v(ph1) v(ph2) v(ph3) v(clk_good) i(vavdd) i(vdvdd) v(xh.xdut.wlp1) v(xh.xdut.wlp2)
-stop when v(clk_good) > $&good_level
 tran 1n $&tstop 0 2n
-let t_end = time[length(time)-1] + after_good
-delete all
-stop when time > $&t_end
-resume
 * twelve digits, so that time points taken a fraction of a picosecond apart around a gate event print apart
 set numdgt=12
 wrdata osc.txt v(xh.xdut.w1) v(xh.xdut.w2) v(xh.xdut.vctrl) v(ph0) v(ph1) v(ph2) v(ph3) v(clk_good) i(vavdd) i(vdvdd)

@@ -295,6 +295,23 @@ and their latch left half way, so the bench's comparator outputs hold out low an
 power-down, as the comparators must, and a run then counted 32 edges to clk_good with no pulse on
 ph[3:0] before it.
 
+Logic bench stopped at ss devices with bcs passives
+---------------------------------------------------
+
+At the crossing of ss devices with bcs resistors and capacitors (-40 C, 3.0 V, dvdd 1.08 V), which
+``make crossings`` runs outside the sign-off, ``logic`` stopped again with "timestep too small" at
+1.118 us, where the reset hold's RC crosses the OR gate's threshold; the message named pd again. The
+stop stayed with the hold resistor drawn as rhigh at twice the width, as rppd, as two rhigh halves,
+turned round, and behind a two-inverter buffer that took it off pd; it went away with an ideal
+190 kohm resistor, with res or cap alone at wcs it moved to 1.19 and 1.14 us, and an RC of the same
+resistor and capacitor alone ran through. A step that the truncation error control cannot take, as in
+the section above, which trtol=1 no longer covered at this crossing.
+
+Fix: trtol=0.3 in the deck. It ran through at ss_bcs (32 edges to clk_good, no glitch, 108 ns of
+reset margin), and at tt, slow and fast (32 edges, no glitch, reset margins 137, 220 and 78 ns), in
+runs of ``signoff sim`` of the logic bench alone. At the slow corner the margin is 220.17 ns against
+220.16 ns with trtol=1 in the crossings run at the same conditions.
+
 Model from one integrator missed the loop by 11%
 -------------------------------------------------
 
@@ -329,6 +346,27 @@ degree against 1e-4. ``osc`` stopped at 27 us, which took 4.3 CPU minutes at tt 
 and amplitude within 0.1% of the first run's and the quadrature 0.02 degree away. With the AGC of
 the second build, clk_good rose at 21.9 us at the slow corner, which left fewer than ten cycles
 before 27 us, so ``osc`` now stops at 29 us.
+
+Sign-off of the extracted core over 40 minutes
+----------------------------------------------
+
+The first full sign-off run with the extracted core took 40.4 minutes on 8 cores and 280 CPU
+minutes (2026-12-25, commit 82802b0). The sign-off starts its runs in the order of the rows, so the
+slow and fast runs of ``tune``, which only the project's row tune_top_corners asks for, started after
+the 20 mismatch samples of ``osc``, ``wake``, ``agc_loop`` and ``pd``, at 25.7 minutes, and their
+code-255 runs of 30 us took 13.7 minutes more. Every other run had ended by 33.5 minutes.
+
+Tried: a larger maximum step in ``osc`` (4 and 6 ns against 2 ns) saved 11 and 13% of its time, with
+the frequency 0.05 and 0.11% lower, so it was not taken. Stopping ``osc`` 7 us after clk_good with
+ngspice's stop and resume saved about 10% of each run, but resume printed a convergence message and
+lowered trtol for the XSPICE gates for the rest of the run, and the trim's copies of the deck counted
+the message as a failure; it was taken back.
+
+Fix: the tune command's code-255 run stops at 24 us and takes its figures over 14 to 24 us, where
+the amplitude still falls towards its settled value. In the 30 us runs the amplitude over that window
+stood 7 to 10 mV above its value at 25 to 28 us and the frequency 0.03 to 0.05% below it, and the
+headroom at the slow corner came out at 40 mV against 62 mV in an earlier 30 us run, so both rows are
+judged on the safe side.
 
 Set amplitude followed temperature and spread over mismatch
 -----------------------------------------------------------

@@ -8,8 +8,8 @@ from onsetquad.spice import Environment
 
 CODES = {"top": 255, "bottom": 48}
 # At code 255 the amplitude overshoots at start-up and falls back with a time constant of about 5 us.
-# In the 30 us runs of the full sign-off run of 2026-12-25 it stood 3 to 30 mV (tt, fast) higher over
-# 14 to 24 us than over 25 to 28 us, with the frequency 0.1 to 0.2% lower. The 24 us run takes its
+# In the 30 us runs of the full sign-off run of 2026-12-25 it stood 7 to 10 mV higher over 14 to 24 us
+# than over 25 to 28 us at tt, slow and fast, with the frequency 0.03 to 0.05% lower. The 24 us run takes its
 # figures over 14 to 24 us, at that larger amplitude, which lowers both f_top and the headroom: they
 # err on the safe side, and the run costs a fifth less time on the sign-off's longest path.
 STOP = {"top": "24u", "bottom": "40u"}

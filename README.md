@@ -120,12 +120,12 @@ SG13G2 kit under $PDK_ROOT and Python 3 with NumPy, pytest and the klayout modul
 these two commands are all that is needed:
 
     make osc     # builds the sequencer and the drawn cells and runs the whole circuit at the nominal code, typical corner
-    make test    # the tests of the measurement package and of the layout rule script
+    make test    # the tests of the measurement package, the layout rule script and the crossings table
 
 `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs (installs, builds, tests, the
 own layout rule check, and the sign-off of every configuration, with its wall and CPU time). Longer
-runs are make targets whose results are kept in doc/: `make crossings` runs the block benches at the
-corner crossings (doc/crossings.rst) and `make quadrature-split` splits the quadrature error over
+runs are make targets whose results are kept in doc/: `make crossings` runs the block benches and the
+wake-up of the whole circuit at the corner crossings (doc/crossings.rst) and `make quadrature-split` splits the quadrature error over
 mismatch samples (doc/quadrature.rst).
 
 ## Layout of the repository
