@@ -100,8 +100,10 @@ stays in the pending list of the sign-off until the bench exists.
        of the cycle at code 255, although f(255) still rises past 4 MHz. The VDBA was resized for it
        (R6 and the failure notes), and the project row headroom_top now holds headroom_top_mv at
        least 0 at every corner. The trim's model is fitted at codes 48, 115, 140 and 255 (R14). At the
-       fast corner the amplitude at code 255 is not held: vctrl sits on the AGC's high clamp and the
-       sines reach 279 mV (failure notes); f(255) and the headroom are met there.
+       fast corner the amplitude at code 255 settles at about 191 mV, above the nominal code's 120 to
+       180 mV, with vctrl 241 mV inside the AGC's clamps (failure notes); f(255) and the headroom are
+       met there. In the run of .ci/run at commit 3c14bf4, f(255) is 4.35, 4.36 and 4.19 MHz and
+       headroom_top_mv 213, 40 and 376 mV at tt, slow and fast.
    * - R11
      - A replica of one detector cell at V_R cannot balance two quadrature cells, so the set point
        lands near 410 mV, or at sqrt(2) V_R with a doubled mirror.

@@ -366,7 +366,10 @@ Fix: the tune command's code-255 run stops at 24 us and takes its figures over 1
 the amplitude still falls towards its settled value. In the 30 us runs the amplitude over that window
 stood 7 to 10 mV above its value at 25 to 28 us and the frequency 0.03 to 0.05% below it, and the
 headroom at the slow corner came out at 40 mV against 62 mV in an earlier 30 us run, so both rows are
-judged on the safe side.
+judged on the safe side. The .ci/run of commit 3c14bf4 then took 2058 s of wall time and 246 CPU
+minutes, its sign-off of the rows 33 minutes: tune's slow and fast runs started at 23.4 minutes and
+ended at 32.2 and 33.0. It is under the 40 minutes that CI may take, not at the 30 it aims at; the
+20 mismatch samples of ``osc`` (about 5 CPU minutes each) are the largest part.
 
 Set amplitude followed temperature and spread over mismatch
 -----------------------------------------------------------
@@ -623,3 +626,10 @@ cause is not found yet.
 
 Not fixed yet. No row of the specification judges the amplitude away from the nominal code, and
 f(255) and the code-255 headroom are met there, so it is listed here and in the design review's S1.
+
+Later runs, after the AGC's and the bias's last changes of this issue, no longer show the clamp
+holding vctrl at code 255 (which change did it was not isolated): in the full sign-off run at commit 82802b0 (its tune runs 30 us long) the
+fast corner's code-255 amplitude fell to 191 mV over 25 to 28 us, and in the run of .ci/run at
+commit 3c14bf4 (24 us) vctrl settled at 1.51 V, 241 mV from the nearer clamp, with 192 mV over 14 to
+24 us. The AGC now holds the amplitude at code 255, but above the 120 to 180 mV that the amplitude
+row asks at the nominal code; why its level rises with the code is not found yet.
