@@ -24,11 +24,17 @@ FIGURES = {
 LINE = re.compile(r"^(\w+) (\w+)(?: [^:]*)?: (.*)$")
 
 
+RANGE = re.compile(r"^[-+0-9.eE]+\.\.[-+0-9.eE]+$")
+
+
 def number(text):
+    """A figure as a float, or as its text where it is a range a..b; anything else stops the script."""
     try:
         return float(text)
     except ValueError:
-        return text.strip()
+        if RANGE.match(text.strip()):
+            return text.strip()
+        sys.exit(f"unreadable figure: {text!r}")
 
 
 def parse(text):
@@ -41,7 +47,7 @@ def parse(text):
         bench, corner, rest = match.groups()
         pairs = re.findall(r"(\w+)=([^,]+)(?:, |$)", rest)
         if pairs:
-            # a figure printed more than once comes as its range, a..b, and stays text
+            # a figure printed more than once comes as its range, a..b, which stays text
             runs.setdefault(bench, {})[corner] = {name: number(value) for name, value in pairs}
         else:
             runs.setdefault(bench, {})[corner] = rest.strip()

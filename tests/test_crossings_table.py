@@ -39,3 +39,11 @@ def test_output_with_no_bench_fails(tmp_path):
     empty.write_text("Not a sign-off.\n")
     done = subprocess.run([sys.executable, str(SCRIPT), str(empty), str(tmp_path / "t.rst")], capture_output=True, text=True)
     assert done.returncode != 0
+
+
+def test_unreadable_figure_fails(tmp_path):
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("squarer tt: sq_k=2.1, sq_err_max_pct=abc\n")
+    done = subprocess.run([sys.executable, str(SCRIPT), str(garbled), str(tmp_path / "t.rst")], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "unreadable figure" in done.stderr
