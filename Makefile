@@ -110,3 +110,15 @@ quadrature-split: all deps
 	signoff sim signoff/onset_quad.toml osc --corner tt --samples $(QUADRATURE_SAMPLES) --out build/quadrature -j 2
 	python3 scripts/quadrature_split.py build/quadrature/spec/osc > build/quadrature/split.md
 	cat build/quadrature/split.md
+
+# datasheet curves from the records of a sign-off run, named in each caption (RUN="...")
+SIGNOFF_RECORDS ?= build/signoff/onset_quad/spec
+
+.PHONY: plots area
+plots:
+	@test -n "$(RUN)" || { echo 'make plots RUN="name of the run that made the records"'; exit 1; }
+	python3 scripts/plots.py $(SIGNOFF_RECORDS) doc "$(RUN)"
+
+# area of the drawn cells and an estimate for the rest, for the datasheet
+area: layout
+	python3 scripts/area_estimate.py $(SEQUENCER_AREA_UM2)
