@@ -19,10 +19,15 @@ module sequencer_control #(
     localparam int Width = $clog2(N + 1);
 
     logic [Width-1:0] count;
+    logic             reset;
+
+    // An always_comb runs once at time zero, after the flops wait for their edges, so a pd that is
+    // high from the start still reaches them as a rising edge. A plain pd misses that in simulation.
+    always_comb reset = pd;
 
     // edge counter
-    always_ff @(posedge ph_raw[0] or posedge pd) begin
-        if (pd) begin
+    always_ff @(posedge ph_raw[0] or posedge reset) begin
+        if (reset) begin
             count    <= '0;
             clk_good <= 1'b0;
         end else if (!clk_good) begin
