@@ -627,9 +627,25 @@ cause is not found yet.
 Not fixed yet. No row of the specification judges the amplitude away from the nominal code, and
 f(255) and the code-255 headroom are met there, so it is listed here and in the design review's S1.
 
-Later runs, after the AGC's and the bias's last changes of this issue, no longer show the clamp
+Later runs, after the last changes to the AGC and the bias, no longer show the clamp
 holding vctrl at code 255 (which change did it was not isolated): in the full sign-off run at commit 82802b0 (its tune runs 30 us long) the
 fast corner's code-255 amplitude fell to 191 mV over 25 to 28 us, and in the run of .ci/run at
 commit 3c14bf4 (24 us) vctrl settled at 1.51 V, 241 mV from the nearer clamp, with 192 mV over 14 to
 24 us. The AGC now holds the amplitude at code 255, but above the 120 to 180 mV that the amplitude
 row asks at the nominal code; why its level rises with the code is not found yet.
+
+Sequencer's counter unknown after a reset that came without an edge
+-------------------------------------------------------------------
+
+The reset test in Icarus starts the sequencer with pd high from time zero in several ways. Where pd
+was high before any process ran (a tied input, or a declaration's initial value), the counter's
+``always_ff @(posedge ph_raw[0] or posedge pd)`` never saw a rising edge of pd, so count and
+clk_good stayed unknown, and after release clk_good stayed unknown through the whole wake-up (170
+unknown outputs). The gate-level netlist resets on the level, so the RTL and the synthesised
+netlist disagreed, while the phases were known because the gate latches' ``always_latch`` runs at
+time zero.
+
+Fix: the flops take their reset from an ``always_comb`` copy of pd. An ``always_comb`` runs once
+at time zero, after every ``always_ff`` waits for its edges, so the reset reaches them as a rising
+edge. The reset test then gave no unknown output in 4782 checks, and the testbench no failure in
+31495.
