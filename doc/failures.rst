@@ -649,3 +649,33 @@ Fix: the flops take their reset from an ``always_comb`` copy of pd. An ``always_
 at time zero, after every ``always_ff`` waits for its edges, so the reset reaches them as a rising
 edge. The reset test then gave no unknown output in 4782 checks, and the testbench no failure in
 31495.
+
+THD at the typical corner above the 0.5% of the stretch row
+------------------------------------------------------------
+
+The trim at tt gives 0.71% at code 119, almost all of it the second harmonic (HD3 about 0.2%). To
+find where it comes from, the ``resonator`` bench at tt and code 119 on the extracted core ran 26 us
+with current probes on the damping outputs, the AGC's inputs and the comparators' inputs. The
+second harmonic is already at z (0.50% on z1, 0.69% on z2 against 0.59% and 0.71% on w1 and w2),
+so the followers add little. The damping's 2f current is 0.12% of the integrator's current (0.06%
+at z), and the 2f currents into w from the AGC's detectors and the comparators would give 0.045%
+and 0.015% through the follower's output resistance. The rest is made in the pairs. One VDBA alone,
+driven by an ideal 150 mV sine with z swung by a source in quadrature, puts a second harmonic of
+0.27% of the pair's current into z with the signal on n (as in vdba i) and 0.55% with it on p (as
+in vdba q); with z held still it is 0.04%, so most of it comes with the swing of z. The common
+source moves by half the signal and carries 6.6% of second harmonic, which the reference gate's
+capacitance kicks into its filtered copy of vref. In the loop each integrator passes the other's
+second harmonic on at half its level, so the two add.
+
+Three attempts, each a resonator run at tt and code 119, none taken into the design:
+
+1. vref_i's and vref_q's filter capacitors four times larger (56 by 56 um, 26 us run): HD2 of w1
+   fell from 0.59 to 0.35%, w2 only from 0.71 to 0.65% (THD 0.68%), and the frequency rose by 2.7%
+   because the kick's fundamental moves the integrators' phase too.
+2. The VDBA's mirror load twice as long and twice as wide (80u/4u, 16 us run): HD2 rose to 1.0 and
+   1.3%, with the AGC at a higher vctrl and amplitude.
+3. The VDBA's input pair twice as long and twice as wide (35u/4u, 16 us run): HD2 rose to 1.1 and
+   1.0%, and the frequency fell by 10%.
+
+The part of the drawn VDBA with its signal on p is the largest single source that is left, and it
+sits in the drawn cell. The row is a stretch row and stays open with its best figure, 0.71% at tt.

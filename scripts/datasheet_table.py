@@ -47,9 +47,6 @@ LINES = [
     ("Sequencer hold slack", "routed, slow and fast, 5% derate", "logic_hold_slack", "ns", 2),
 ]
 
-MODEL_ROWS = {"monotonic", "step", "step_mismatch", "drift"}
-LOGIC_ROWS = {"logic_setup_slack": "routed layout", "logic_hold_slack": "routed layout"}
-
 
 def number(value, digits):
     return f"{value:.{digits}f}"
@@ -85,12 +82,7 @@ def main():
             least, typ = "", ""
         elif len(every) == 1:
             least, greatest = "", ""
-        if name in MODEL_ROWS:
-            source = "model"
-        elif name in LOGIC_ROWS:
-            source = LOGIC_ROWS[name]
-        else:
-            source = kinds.get(rows[name]["figure"].split(".")[0], "schematic")
+        source = kinds.get(rows[name]["figure"].split(".")[0], "no bench")
         print(f"| {label} | {condition} | {least} | {typ} | {greatest} | {unit} | {source} |")
     print(f"\nWritten by scripts/datasheet_table.py from {sys.argv[2]}.")
 

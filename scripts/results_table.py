@@ -40,6 +40,11 @@ def netlists():
         else:
             uses = bool(drawn & set(bench.get("cell", [])))
         found[bench["name"]] = "extracted core" if uses else "schematic"
+    # benches whose figures come from no transistor netlist of their own
+    own = {"model": "model, fitted on the extracted core", "rtl": "RTL", "flow": "routed layout"}
+    for name, kind in own.items():
+        if name in found:
+            found[name] = kind
     return found
 
 
