@@ -57,7 +57,7 @@ def frequency_curve(run, out, name):
         except (OSError, ValueError) as error:
             raise measure.MeasurementError(f"{sweep_path}: {error}") from error
         codes = np.asarray(sweep["codes"], dtype=float)
-        mhz = np.asarray(sweep["mhz"], dtype=float)
+        mhz = np.asarray(sweep["mhz"]["27"], dtype=float)
         if codes.shape != mhz.shape or codes.size != 256:
             raise measure.MeasurementError(f"{sweep_path}: expected 256 codes and frequencies")
         colour = COLOURS[corner]
