@@ -110,3 +110,15 @@ quadrature-split: all deps
 	signoff sim signoff/onset_quad.toml osc --corner tt --samples $(QUADRATURE_SAMPLES) --out build/quadrature -j 2
 	python3 scripts/quadrature_split.py build/quadrature/spec/osc > build/quadrature/split.md
 	cat build/quadrature/split.md
+
+# sequencer through the stock OpenROAD flow into build/flow, and a picture of its routed layout in doc/
+
+SEQUENCER_GDS = build/flow/results/ihp-sg13g2/sequencer/base/6_final.gds
+ROUTED_LAYERS = Metal1.drawing,Via1.drawing,Metal2.drawing,Via2.drawing,Metal3.drawing,Via3.drawing,Metal4.drawing,Via4.drawing,Metal5.drawing,prBoundary.drawing
+
+.PHONY: flow flow-png
+flow:
+	python3 -m onsetquad.flow --out build/flow
+
+flow-png: flow
+	python3 scripts/layout_png.py $(SEQUENCER_GDS) doc/sequencer_routed.png --pixels 600 --only $(ROUTED_LAYERS)

@@ -14,6 +14,7 @@ def main(argv=None):
     parser.add_argument("gds")
     parser.add_argument("png")
     parser.add_argument("--pixels", type=int, default=900, help="width of the picture")
+    parser.add_argument("--only", help="comma-separated layer names to show (Metal1.drawing,...), the others hidden")
     args = parser.parse_args(argv)
     if not os.path.isfile(args.gds):
         print(f"error: no file {args.gds}")
@@ -29,6 +30,19 @@ def main(argv=None):
     view.load_layout(args.gds, True)
     view.load_layer_props(properties)
     view.max_hier()
+    if args.only:
+        shown = set(args.only.split(","))
+        layer = view.begin_layers()
+        found = set()
+        while not layer.at_end():
+            node = layer.current()
+            node.visible = node.name in shown
+            if node.visible:
+                found.add(node.name)
+            layer.next()
+        if shown - found:
+            print(f"error: no layer {', '.join(sorted(shown - found))} in {properties}")
+            return 2
 
     # the picture takes the cell's own proportions, with a margin of 3% all round
     extent = view.active_cellview().cell.dbbox().enlarged(0.03 * view.active_cellview().cell.dbbox().width())
