@@ -679,3 +679,32 @@ Three attempts, each a resonator run at tt and code 119, none taken into the des
 
 The part of the drawn VDBA with its signal on p is the largest single source that is left, and it
 sits in the drawn cell. The row is a stretch row and stays open with its best figure, 0.71% at tt.
+
+Sequencer flow: the platform's power grid did not fit
+------------------------------------------------------
+
+The stock ihp-sg13g2 grid stopped with PDN-0185 on the sequencer's core of about 49 um. Fix: a grid
+of our own in flow/pdn.tcl, a Metal4 and Metal5 ring with Metal4 straps.
+
+Sequencer flow: final timing without the clock tree's parasitics
+-----------------------------------------------------------------
+
+The clock tree's nets were named after ph_raw[k], and write_spef left the brackets unescaped, so
+read_spef missed 126 nets and pins and the final timing ran without the tree's parasitics. Fix: the
+tree's nets and buffers are renamed after the tree is built (flow/post_cts.tcl), and the flow bench
+fails on any net that read_spef leaves out (STA-1648 or STA-1650).
+
+Sequencer flow: DRC errors that were not in the layout
+-------------------------------------------------------
+
+check_drc in the session of the final report, after extract_parasitics, gave 222 shorts and
+minimum-area errors on a layout that gave none when read afresh. Fix: the DRC and antenna checks
+run on 6_final.odb in a session of their own (flow/checks.tcl).
+
+Sequencer flow: latches read as zero slack
+-------------------------------------------
+
+The gate latches of ph1 and ph2 borrow time, and OpenSTA reports a slack of exactly zero at their D
+pins, which read as the worst setup slack. The flow bench leaves out borrowing paths whose slack is
+not negative, because the time they borrow is checked again at the ph[k] and clk_good endpoints; a
+borrow beyond its limit still counts.
