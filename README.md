@@ -127,18 +127,25 @@ runs the benches at the three corners, holds every figure to the specification a
 verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands
 on the pending list.
 
-It also needs ngspice 45 with d_cosim, Icarus Verilog, Yosys with read_slang, Magic, the IHP
-SG13G2 kit under $PDK_ROOT and Python 3 with NumPy, pytest and the klayout module. On a fresh machine
+It also needs ngspice 45 with d_cosim, OpenVAF, Icarus Verilog, Yosys with read_slang, Magic,
+OpenROAD with the stock OpenROAD flow scripts in $FLOW_HOME, the IHP SG13G2 kit under $PDK_ROOT and
+Python 3 with NumPy, Matplotlib, pytest and the klayout module. On a fresh machine
 these two commands are all that is needed:
 
-    make osc     # builds the sequencer and the drawn cells and runs the whole circuit at the nominal code, typical corner
-    make test    # the tests of the measurement package, the layout rule script and the crossings table
+    make osc     # builds the sequencer, the drawn cells and the models and runs the whole circuit at the nominal code, typical corner
+    make test    # the tests of the measurement, model, RTL-bench and flow packages, the layout rule script and the tables
 
 `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs (installs, builds, tests, the
 own layout rule check, and the sign-off of every configuration, with its wall and CPU time). Longer
 runs are make targets whose results are kept in doc/: `make crossings` runs the block benches and the
-wake-up of the whole circuit at the corner crossings (doc/crossings.rst) and `make quadrature-split` splits the quadrature error over
-mismatch samples (doc/quadrature.rst).
+wake-up of the whole circuit at the corner crossings (doc/crossings.rst), `make quadrature-split`
+splits the quadrature error over mismatch samples (doc/quadrature.rst), and the model's own sweeps
+are described in doc/model.rst. `make flow` routes the sequencer through the stock OpenROAD flow into
+build/flow and prints its slack, violations and areas, and `make flow-png` redraws its picture.
+After a sign-off run, `make plots RUN="..."` redraws the datasheet's curves from its records and
+`make area` prints the area table.
+
+The datasheet is doc/datasheet.md.
 
 ## Layout of the repository
 
@@ -147,8 +154,10 @@ mismatch samples (doc/quadrature.rst).
 | circuits | one hand-written SPICE subcircuit per block, and the top level onset_quad |
 | layout | one Magic Tcl script per drawn cell (squarer, VDBA) and the drawing procedures they share |
 | rtl | the wake-up sequencer in SystemVerilog |
-| benches | ngspice decks, one per bench, and the harness that feeds the whole circuit |
-| onsetquad | the measurement package (frequency, quadrature, THD, wake-up) and the trim and tuning commands |
+| models | the Verilog-A model of the DAC, squarer, VDBA, damping and AGC |
+| flow | the sequencer's configuration, constraints and hooks for the stock OpenROAD flow |
+| benches | ngspice decks, one per bench, the harness that feeds the whole circuit, and the sequencer's SystemVerilog testbench and reset test |
+| onsetquad | the measurement package (frequency, quadrature, THD, wake-up), the model fit, and the commands of the trim, tuning, model, RTL and flow benches |
 | signoff | the locked limits, the sign-off configurations (models, and one of kind analog per drawn cell), the corner-crossing configuration and the pending list |
 | tests | tests of the measurement package and of the layout rule script, their cases, and the planted faults |
 | doc | design review findings, design failures, the corner crossings, the quadrature split and the layout pictures |
