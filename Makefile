@@ -1,7 +1,7 @@
 # Onset-Quad build: the sequencer for the whole-circuit benches, and the tests
 
 .PHONY: all deps test signoff osc
-all: sequencer layout extracted
+all: sequencer layout extracted models
 
 deps:
 	python3 -m pip install -q -r requirements.txt
@@ -53,6 +53,17 @@ build/rtl/sequencer_cells.sp: build/rtl/sequencer_cells.json scripts/cells_to_sp
 build/rtl/sequencer_xspice.sp: build/rtl/sequencer_cells.json scripts/cells_to_xspice.py scripts/yosys_netlist.py $(STDCELL_LIB)
 	python3 scripts/cells_to_xspice.py $< $@ --top sequencer --liberty $(STDCELL_LIB) \
 		--inputs "ph_raw0 ph_raw1 ph_raw2 ph_raw3 pd" --outputs "ph0 ph1 ph2 ph3 clk_good"
+
+# Verilog-A models of the frequency against code, compiled by OpenVAF for ngspice
+
+VA_MODELS = dac squarer vdba damp agc
+
+.PHONY: models
+models: $(VA_MODELS:%=build/models/%.osdi)
+
+build/models/%.osdi: models/%.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # layouts: each Magic Tcl script writes its cell's GDS
 

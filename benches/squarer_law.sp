@@ -37,6 +37,9 @@ dc ibsrc 2.22222u 11.8056u 46.2963n
 let ib = i(vib)
 let ia = i(via)
 let itail = i(vtail)
+set wr_singlescale
+set numdgt=12
+wrdata squarer_law.txt ib ia itail
 let n = length(ib)
 if n < 200
   echo "sweep stopped after $&n points"

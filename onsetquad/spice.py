@@ -33,9 +33,12 @@ class Environment:
         lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {kit / name}" for name in OSDI]
         (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
-    def deck(self, bench, name, params=None, record=None, includes=()):
+    def deck(self, bench, name, params=None, record=None, includes=(), temperature=None, settings=None,
+             models=None, kit=True):
         """A runnable copy of benches/BENCH.sp on this corner, with some .param lines replaced, its
-        record BENCH.txt renamed to NAME.txt, and more netlists included after the cells."""
+        record BENCH.txt renamed to NAME.txt, and more netlists included after the cells. The corner's
+        temperature can be overridden, `set NAME = ...` lines and the parameters of `.model NAME TYPE`
+        lines set, and a deck of models alone left without the kit's header and the cells."""
         text = (ROOT / "benches" / f"{bench}.sp").read_text()
         title, _, body = text.partition("\n")
         body = body.replace("$ROOT", str(ROOT))
@@ -45,9 +48,21 @@ class Environment:
             body, count = re.subn(rf"(?m)^\.param {key}=\S+", f".param {key}={value}", body)
             if count != 1:
                 raise MeasurementError(f"{bench}: no single .param {key} to set")
+        for key, value in (settings or {}).items():
+            body, count = re.subn(rf"(?m)^set {key} = .*$", f"set {key} = {value}", body)
+            if count != 1:
+                raise MeasurementError(f"{bench}: no single set {key} to replace")
+        for model, values in (models or {}).items():
+            listed = " ".join(f"{key}={value:.10g}" for key, value in values.items())
+            body, count = re.subn(rf"(?m)^\.model {model} (\S+)$", rf".model {model} \1 {listed}", body)
+            if count != 1:
+                raise MeasurementError(f"{bench}: no single .model {model} to set")
         path = self.folder / f"{name}.sp"
         extra = "".join(f".include {include}\n" for include in includes)
-        path.write_text(f"{title}\n.include {self.header}\n.include {self.netlist}\n{extra}{body}")
+        corner = f".include {self.header}\n.include {self.netlist}\n" if kit else ""
+        if temperature is not None:
+            corner += f".temp {temperature}\n"
+        path.write_text(f"{title}\n{corner}{extra}{body}")
         return path
 
     def run(self, deck):
