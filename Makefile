@@ -121,3 +121,21 @@ quadrature-split: all deps
 	signoff sim signoff/onset_quad.toml osc --corner tt --samples $(QUADRATURE_SAMPLES) --out build/quadrature -j 2
 	python3 scripts/quadrature_split.py build/quadrature/spec/osc > build/quadrature/split.md
 	cat build/quadrature/split.md
+
+# the model against the transistors and over DAC mismatch (outside CI), recorded in doc/model.rst
+
+CHECK_CODES ?= 48,80,115,140,200,255
+MISMATCH_SAMPLES ?= 200
+
+.PHONY: model-check model-mismatch
+model-check: all deps
+	@mkdir -p build/model-check
+	signoff sim signoff/onset_quad.toml model --corner tt,slow,fast --samples 0 --out build/model-check -j 1
+	signoff sim signoff/onset_quad.toml resonator --corner tt,slow,fast --at code=$(CHECK_CODES) \
+		--out build/model-check/transistors -j 3
+	python3 scripts/model_check.py build/model-check build/model-check/transistors > build/model-check/table.md
+	cat build/model-check/table.md
+
+model-mismatch: all deps
+	signoff sim signoff/onset_quad.toml model --corner tt --samples $(MISMATCH_SAMPLES) \
+		--out build/model-mismatch -j 1 | tee build/model-mismatch.txt

@@ -7,6 +7,8 @@
 .csparam fstop={fstop}
 .param probe=0
 .csparam probe={probe}
+.param points=41
+.csparam points={points}
 
 vavdd avdd 0 {vdd}
 vpd pd 0 0
@@ -88,7 +90,7 @@ let run = 0
 foreach vc $vcs
   set index = "$&run"
   alter vvc dc = $vc
-  ac lin 41 $&fstart $&fstop
+  ac lin $&points $&fstart $&fstop
   let inverse = 1 / v(n_i)
   let kick_i = v(vref_i) / v(n_i)
   let kick_q = v(vref_q) / v(w1)
@@ -102,7 +104,7 @@ end
 if probe > 0
   alter vinj ac = 0
   alter iinj ac = 1
-  ac lin 41 $&fstart $&fstop
+  ac lin $&points $&fstart $&fstop
   wrdata {$record}_probe.txt v(z1) v(n_i)
 end
 .endc

@@ -26,7 +26,8 @@ CODES = 256
 # loop_ac search: first vctrl as a share of avdd, a + b * code, then a secant on the pole's damping
 VCTRL_SHARE = (0.355, 0.00016)
 VCTRL_SPREAD = (0.04, 0.01)
-BAND = ((0.55, 1.35), (0.9, 1.1))
+BAND = ((0.4, 2.0), (0.9, 1.1))
+POINTS = (161, 41)
 # first frequency guess in Hz per sqrt(uA) of the squarer's tail
 SCALE_GUESS = 0.75e6
 
@@ -143,6 +144,12 @@ def squarer_law(path):
     i_a = float(np.mean(i_a))
     terms = np.column_stack([i_b ** 2 / i_a, np.ones_like(i_b), i_b, i_b ** 3 / i_a ** 2])
     coefficients, *_ = np.linalg.lstsq(terms / tail[:, None], np.ones_like(tail), rcond=None)
+    # The sweep starts at code 48. A negative linear term would make the tail fall with I_B below the
+    # first codes, where nothing was measured, so it is held at zero then.
+    if coefficients[2] < 0:
+        kept = terms[:, [0, 1, 3]]
+        fitted, *_ = np.linalg.lstsq(kept / tail[:, None], np.ones_like(tail), rcond=None)
+        coefficients = np.array([fitted[0], fitted[1], 0.0, fitted[2]])
     error = np.max(np.abs(terms @ coefficients / tail - 1.0)) * 100.0
     k, i_0, c_1, c_3 = (float(value) for value in coefficients)
     return {"i_a": i_a, "k": k, "i_0": i_0, "c_1": c_1, "c_3": c_3}, float(error)
@@ -302,8 +309,9 @@ def vctrl_guess(environment, code):
 def loop_round(environment, tag, code, levels, band, probe, temperature):
     name = f"{tag}_loop{code}_{len(levels)}_{levels[0]:.4f}"
     settings = {"vcs": "( " + " ".join(f"{level:.5f}" for level in levels) + " )", "record": name}
-    deck = environment.deck("loop_ac", name, {"code": code, "fstart": f"{band[0]:.6g}",
-                                             "fstop": f"{band[1]:.6g}", "probe": int(probe)},
+    points = POINTS[1] if probe or band[1] / band[0] < 1.5 else POINTS[0]
+    deck = environment.deck("loop_ac", name, {"code": code, "fstart": f"{band[0]:.6g}", "fstop": f"{band[1]:.6g}",
+                                             "probe": int(probe), "points": points},
                             settings=settings, temperature=temperature)
     environment.run(deck)
     found = []

@@ -1,9 +1,11 @@
 """The model bench of one corner (and mismatch sample): block benches, the Verilog-A model over all
 256 codes, and its loop in one transient at the trimmed code.
 
-The model is fitted at 27 C and, at the corner's process and supply, at -40 and 125 C from the same
-block benches. The code trimmed at 27 C gives the drift. A mismatch sample judges only the DAC's
-effect on monotonic and step, so it fits at 27 C alone."""
+Monotonic and step come from the model fitted at the corner. For the drift the model is fitted at
+27, -40 and 125 C at the corner's process and supply (the corner's own fit stands for its own
+temperature), the code is trimmed at 27 C, and the drift is the largest change of that code's
+frequency at -40 and 125 C. A mismatch sample judges only monotonic and step, so it fits at the
+corner alone."""
 
 import json
 import os
@@ -12,13 +14,18 @@ import sys
 from onsetquad import frequency, measure, post
 from onsetquad.spice import Environment
 
-TEMPERATURES = (-40, 125)
+DRIFT_TEMPERATURES = (27, -40, 125)
+
+
+def label(temperature):
+    return f"t{temperature:g}".replace("-", "m")
 
 
 def main():
     environment = Environment()
     sample = bool(os.environ.get("SIGNOFF_SEED", "").strip())
-    model, benches = frequency.fit(environment, tag="t27")
+    corner_temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    model, benches = frequency.fit(environment, tag=label(corner_temperature))
     curve = model.sweep()
     code = frequency.nearest_code(curve)
     loop_hz, loop_amplitude = frequency.verilog_a_loop(environment, model, code)
@@ -27,20 +34,26 @@ def main():
         "monotonic": frequency.monotonic(curve),
         "step_max_pct": frequency.step_max_pct(curve),
     }
-    curves = {"27": (curve / 1e6).tolist()}
-    parameters = {"27": model.parameters}
-    bench_figures = {"27": benches}
+    curves = {f"{corner_temperature:g}": (curve / 1e6).tolist()}
+    parameters = {f"{corner_temperature:g}": model.parameters}
+    bench_figures = {f"{corner_temperature:g}": benches}
     if not sample:
-        others = []
-        for temperature in TEMPERATURES:
-            hot_or_cold, figures_at = frequency.fit(environment, temperature, tag=f"t{temperature}".replace("-", "m"))
-            others.append(hot_or_cold.sweep())
-            curves[str(temperature)] = (others[-1] / 1e6).tolist()
-            parameters[str(temperature)] = hot_or_cold.parameters
-            bench_figures[str(temperature)] = figures_at
-        figures["drift_pct"] = frequency.drift_pct(curve, others, code)
-        for temperature, other in zip(TEMPERATURES, others):
-            figures[f"f_trim_{temperature}c_mhz".replace("-", "m")] = other[code] / 1e6
+        drift_curves = {}
+        for temperature in DRIFT_TEMPERATURES:
+            if temperature == corner_temperature:
+                drift_curves[temperature] = curve
+                continue
+            other, figures_at = frequency.fit(environment, temperature, tag=label(temperature))
+            drift_curves[temperature] = other.sweep()
+            curves[f"{temperature:g}"] = (drift_curves[temperature] / 1e6).tolist()
+            parameters[f"{temperature:g}"] = other.parameters
+            bench_figures[f"{temperature:g}"] = figures_at
+        reference = drift_curves[27]
+        drift_code = frequency.nearest_code(reference)
+        figures["drift_pct"] = frequency.drift_pct(reference, [drift_curves[-40], drift_curves[125]], drift_code)
+        figures["drift_code"] = drift_code
+        for temperature in DRIFT_TEMPERATURES:
+            figures[f"f_drift_{label(temperature)}_mhz"] = drift_curves[temperature][drift_code] / 1e6
 
     vdba = model.vdba
     figures.update({
@@ -62,9 +75,9 @@ def main():
         "vctrl115_v": benches["loop"][115]["vctrl_v"],
     })
     (environment.folder / "model_sweep.json").write_text(json.dumps({
-        "codes": list(range(frequency.CODES)), "mhz": curves, "trim_code": code,
-        "loop_mhz": loop_hz / 1e6, "parameters": parameters, "benches": bench_figures,
-        "verilog_a": model.verilog_a()}, indent=1))
+        "codes": list(range(frequency.CODES)), "corner_temperature": corner_temperature, "mhz": curves,
+        "trim_code": code, "drift_code": figures.get("drift_code"), "loop_mhz": loop_hz / 1e6,
+        "parameters": parameters, "benches": bench_figures, "verilog_a": model.verilog_a()}, indent=1))
     post.print_figures(figures)
 
 

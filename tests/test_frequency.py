@@ -128,6 +128,16 @@ def test_squarer_law_of_known_squarer():
     assert error < 1e-6
 
 
+def test_squarer_law_keeps_tail_rising_below_the_sweep():
+    law, error = frequency.squarer_law(CASES / "squarer_sweep_falling.txt")
+    assert law["c_1"] == 0.0
+    assert error < 5.0
+    model = frequency.Model({"dac": {"i_zero": 0.0, "bits": [47e-9 * 2 ** k for k in range(8)]},
+                             "squarer": law, "vdba": {}, "a_set": 0.15})
+    tails = [model.tail(code) for code in range(256)]
+    assert np.all(np.diff(tails) > 0)
+
+
 def test_squarer_law_garbled_fails():
     with pytest.raises(MeasurementError):
         frequency.squarer_law(CASES / "garbled.txt")

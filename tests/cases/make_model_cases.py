@@ -36,6 +36,10 @@ def squarer_case():
     tail = 2.1 * i_b ** 2 / i_a + 40e-9 + 0.01 * i_b - 0.05 * i_b ** 3 / i_a ** 2
     save("squarer_sweep.txt", np.column_stack([i_b, i_b, i_a, tail]))
 
+    # a falling linear term, which the fit must not carry below the sweep
+    tail = 2.1 * i_b ** 2 / i_a + 40e-9 - 0.01 * i_b
+    save("squarer_sweep_falling.txt", np.column_stack([i_b, i_b, i_a, tail]))
+
 
 if __name__ == "__main__":
     pair_case()
