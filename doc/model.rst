@@ -106,11 +106,220 @@ Parameters at the three corners
 -------------------------------
 
 From ``signoff sim signoff/onset_quad.toml model --corner CORNER --samples 0`` on commit
-PLACEHOLDER_COMMIT (extracted VDBA and squarer, schematics elsewhere).
+286e72b (extracted VDBA and squarer, schematics elsewhere).
 
-PLACEHOLDER_PARAMETERS
+.. list-table:: fitted at the corner's own temperature
+   :header-rows: 1
+
+   * - parameter
+     - tt
+     - slow
+     - fast
+   * - I_B at code 255 (uA)
+     - 12.049
+     - 11.991
+     - 12.092
+   * - I_bit,7 (uA)
+     - 6.0477
+     - 6.0189
+     - 6.0698
+   * - k
+     - 2.1549
+     - 2.1148
+     - 2.2297
+   * - I_0 (nA)
+     - 22.8
+     - 32.2
+     - 60.4
+   * - c_1
+     - 0.0125
+     - 0.0059
+     - 0.0000
+   * - c_3
+     - -0.0393
+     - -0.0280
+     - -0.0693
+   * - k_gm (A^0.5/V)
+     - 0.03273
+     - 0.03535
+     - 0.02995
+   * - I_spec (uA)
+     - 0.550
+     - 0.376
+     - 0.966
+   * - theta
+     - 0.0247
+     - 0.0219
+     - 0.0307
+   * - v_ov,ref (mV)
+     - 316.4
+     - 278.4
+     - 373.8
+   * - I_ref, I_T at code 115 (uA)
+     - 6.372
+     - 6.243
+     - 6.522
+   * - e
+     - 0.490
+     - 0.489
+     - 0.486
+   * - C_z (pF)
+     - 5.372
+     - 5.909
+     - 4.857
+   * - a_f
+     - 0.9911
+     - 0.9939
+     - 0.9840
+   * - f_p (MHz)
+     - 62.5
+     - 71.3
+     - 50.1
+   * - A_set (mV)
+     - 154.5
+     - 139.9
+     - 168.9
+
+I_T is the squarer's tail copy, which each VDBA mirrors 1:3.5 into its pair, so k_gm holds that
+ratio. At tt the loop settled at vctrl 1.170, 1.219 and 1.300 V at codes 48, 115 and 255 (the whole
+circuit settled at 1.16, 1.21 and 1.29 V in an earlier run, as the design failures record under
+"Amplitude not held at code 255 at the fast corner"), and the kick left the
+pair 0.979, 0.959 and 0.948 of w's amplitude.
 
 Results
 -------
 
-PLACEHOLDER_RESULTS
+Every figure in this section is from the model. The ``model`` bench at each corner, without
+mismatch:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - monotonic
+     - 1
+     - 1
+     - 1
+   * - step_max_pct
+     - 1.038
+     - 1.039
+     - 1.009
+   * - trim_code (at the corner)
+     - 119
+     - 118
+     - 123
+   * - drift_pct (code trimmed at 27 C)
+     - 16.18 (code 119)
+     - 16.52 (code 134)
+     - 16.40 (code 105)
+   * - f at the drift code, -40 / 27 / 125 C (MHz)
+     - 2.283 / 2.002 / 1.679
+     - 2.286 / 2.004 / 1.673
+     - 2.277 / 1.995 / 1.668
+   * - Verilog-A transient at trim_code (MHz)
+     - 2.0023
+     - 1.9914
+     - 1.9972
+   * - transient against the equations
+     - 0.006%
+     - 0.007%
+     - 0.005%
+   * - CPU time of the run
+     - 107 s
+     - 115 s
+     - 104 s
+
+The drift is mostly the mobility's: the trimmed frequency rises by 14% at -40 C and falls by 16% at
+125 C at every corner, which the on-chip I_A that tracks mobility is meant to cancel later.
+
+Against the transistors
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The model against the ``resonator`` bench of the last full sign-off run (commit 3c14bf4), the two
+VDBAs in their loop with damping, AGC, comparators and wire loads:
+
+.. list-table:: model against the resonator bench, in MHz and percent
+   :header-rows: 1
+
+   * - code
+     - tt
+     - slow
+     - fast
+   * - 48
+     - 0.6235 / 0.6293, -0.92%
+     - 0.6372 / 0.6435, -0.98%
+     - 0.5916 / 0.5942, -0.44%
+   * - 115
+     - 1.9277 / 1.9189, +0.46%
+     - 1.9358 / 1.9279, +0.41%
+     - 1.8519 / 1.8417, +0.55%
+   * - 140
+     - 2.3891 / 2.3785, +0.45%
+     - 2.3949 / 2.3882, +0.28%
+     - 2.3017 / 2.2879, +0.60%
+   * - 255
+     - 4.3583 / 4.3536, +0.11%
+     - 4.3677 / 4.3598, +0.18%
+     - 4.1962 / 4.1881, +0.19%
+
+The model stands about 0.5% high near 2 MHz at every corner. Most of that is the amplitude: the
+model compresses the pair at the AGC block's set point (154.5 mV at tt), while the resonator settles
+at 165 mV at code 115 (186 mV at the fast corner), and the extra compression at the loop's own
+amplitude is 0.3 to 0.45% of frequency. Why the loop's amplitude rises above the set point, and
+with the code, is not found yet. At code 48 the model is about 1% low, where the compression is 12%
+and the square-law shape of the describing function is least exact.
+
+The ``trim`` command with this model (``signoff sim signoff/onset_quad.toml trim --corner CORNER
+--samples 0`` on commit ed4462a) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - model's code, best code
+     - 119, 119
+     - 118, 119
+     - 123, 124
+   * - freq_mhz (transistors, best code)
+     - 1.9949
+     - 2.0026
+     - 2.0067
+   * - model_error_pct (Verilog-A transient against the whole circuit at the model's code)
+     - 0.372
+     - 0.365
+     - 0.429
+   * - fit_error_pct (against the resonator at that code)
+     - 0.459
+     - 0.392
+     - 0.563
+   * - CPU time of the run
+     - 14.6 min
+     - 14.8 min
+     - 14.0 min
+
+Over mismatch
+~~~~~~~~~~~~~
+
+A run of two samples at tt (``--samples 2``) gave monotonic 1 in both and step_max_pct from 1.046 to
+1.089%, about 36 CPU seconds a sample. A sample fits at the corner's temperature alone and prints no
+drift, since the drift row has no samples.
+
+``make model-mismatch`` runs the same bench over 200 samples at tt, and ``make model-check`` runs
+the resonator at codes 48, 80, 115, 140, 200 and 255 at every corner against a model run. Neither
+has been run yet, so neither has a result here.
+
+Limits of the model
+~~~~~~~~~~~~~~~~~~~
+
+The squarer's law is swept from code 48 up. Below it the fitted residue is extrapolated, and its
+linear term is held at zero or above so that the tail cannot fall with I_B where nothing was
+measured (the fits at -40 C and 125 C of some corners gave a negative one). The pair's compression
+is a square-law shape fitted at one amplitude, so the model follows a change of amplitude only
+through that shape.
+
