@@ -1,7 +1,7 @@
 # Onset-Quad build: the sequencer for the whole-circuit benches, and the tests
 
 .PHONY: all deps test signoff osc
-all: sequencer layout extracted
+all: sequencer layout extracted models
 
 deps:
 	python3 -m pip install -q -r requirements.txt
@@ -53,6 +53,17 @@ build/rtl/sequencer_cells.sp: build/rtl/sequencer_cells.json scripts/cells_to_sp
 build/rtl/sequencer_xspice.sp: build/rtl/sequencer_cells.json scripts/cells_to_xspice.py scripts/yosys_netlist.py $(STDCELL_LIB)
 	python3 scripts/cells_to_xspice.py $< $@ --top sequencer --liberty $(STDCELL_LIB) \
 		--inputs "ph_raw0 ph_raw1 ph_raw2 ph_raw3 pd" --outputs "ph0 ph1 ph2 ph3 clk_good"
+
+# Verilog-A models of the frequency against code, compiled by OpenVAF for ngspice
+
+VA_MODELS = dac squarer vdba damp agc
+
+.PHONY: models
+models: $(VA_MODELS:%=build/models/%.osdi)
+
+build/models/%.osdi: models/%.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # layouts: each Magic Tcl script writes its cell's GDS
 
@@ -134,3 +145,22 @@ flow:
 
 flow-png: flow
 	python3 scripts/layout_png.py $(SEQUENCER_GDS) doc/sequencer_routed.png --pixels 600 --only $(ROUTED_LAYERS)
+
+# the model against the transistors and over DAC mismatch (outside CI), recorded in doc/model.rst
+
+CHECK_CODES ?= 48,80,115,140,200,255
+MISMATCH_SAMPLES ?= 200
+MODEL_JOBS ?= 1
+
+.PHONY: model-check model-mismatch
+model-check: all deps
+	@mkdir -p build/model-check
+	signoff sim signoff/onset_quad.toml model --corner tt,slow,fast --samples 0 --out build/model-check -j 1
+	signoff sim signoff/onset_quad.toml resonator --corner tt,slow,fast --at code=$(CHECK_CODES) \
+		--out build/model-check/transistors -j 3
+	python3 scripts/model_check.py build/model-check build/model-check/transistors > build/model-check/table.md
+	cat build/model-check/table.md
+
+model-mismatch: all deps
+	signoff sim signoff/onset_quad.toml model --corner tt --samples $(MISMATCH_SAMPLES) \
+		--out build/model-mismatch -j $(MODEL_JOBS) | tee build/model-mismatch.txt
