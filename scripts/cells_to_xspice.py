@@ -29,6 +29,8 @@ GATES = {
     "sg13g2_xor2_1": [("xor", ["A", "B"], "X")],
     "sg13g2_xnor2_1": [("xnor", ["A", "B"], "Y")],
     "sg13g2_a21o_1": [("and", ["A1", "A2"], "_and"), ("or", ["_and", "B1"], "X")],
+    "sg13g2_a21oi_1": [("and", ["A1", "A2"], "_and"), ("nor", ["_and", "B1"], "Y")],
+    "sg13g2_o21ai_1": [("or", ["A1", "A2"], "_or"), ("nand", ["_or", "B1"], "Y")],
 }
 # D flip-flop with an active-low reset, Q only
 FLOPS = {"sg13g2_dfrbpq_1": ("D", "CLK", "RESET_B", "Q")}
