@@ -29,8 +29,9 @@ stays in the pending list of the sign-off until the bench exists.
      - breaks freq_trimmed
      - Fit g_m as a describing function at 2 MHz and the set amplitude, with the follower's gain and
        phase; the fit's own error at most 0.7%.
-     - The ``trim`` command, which prints model_error_pct and fit_error_pct at every corner. Its model
-       is fitted from the ``resonator`` bench at the amplitude that the AGC settles there (see R14).
+     - The ``trim`` command, which prints model_error_pct and fit_error_pct at every corner. Its
+       Verilog-A model takes the pair's compression from a DC sweep of the pair at the set amplitude
+       (``vdba_pair``), and the loop's frequency where the AGC would settle vctrl (see R14).
    * - R3
      - With vctrl held at a rail in power-down, the AGC winds up and the amplitude settles only after
        20 to 42 us.
@@ -99,7 +100,7 @@ stays in the pending list of the sign-off until the bench exists.
        corner: a device of the VDBAs leaves saturation over part
        of the cycle at code 255, although f(255) still rises past 4 MHz. The VDBA was resized for it
        (R6 and the failure notes), and the project row headroom_top now holds headroom_top_mv at
-       least 0 at every corner. The trim's model is fitted at codes 48, 115, 140 and 255 (R14). At the
+       least 0 at every corner. The model is fitted at codes 48, 115 and 255 (R14). At the
        fast corner the amplitude at code 255 settles at about 191 mV, above the nominal code's 120 to
        180 mV, with vctrl 241 mV inside the AGC's clamps (failure notes); f(255) and the headroom are
        met there. In the run of .ci/run at commit 3c14bf4, f(255) is 4.35, 4.36 and 4.19 MHz and
@@ -140,9 +141,11 @@ stays in the pending list of the sign-off until the bench exists.
      - breaks freq_trimmed at fast and the 0.7% fit budget
      - The rest was found to be the loop's dependence on where the AGC settles vctrl (about 7% of
        frequency for 100 mV at tt), which a bench of one integrator at a fixed vctrl cannot see. The
-       model is fitted from the ``resonator`` bench, the two VDBAs in their loop with damping, AGC,
-       comparators and wire loads, at codes 48, 115, 140 and 255; the trim still tries the model's
-       code and its two neighbours.
+       Verilog-A model's VDBA is fitted from ``loop_ac``, the top level's loop with every load in
+       place, broken at one input, where vctrl is searched until the loop's pole sits on the jw axis
+       (where the AGC settles it), at codes 48, 115 and 255, with the pair's compression from
+       ``vdba_pair`` at the amplitude that the pair sees; the trim still tries the model's code and its
+       two neighbours, and ``resonator`` runs once at the trim's code for fit_error_pct.
      - ``trim`` model_error_pct (row model_agreement) and fit_error_pct, the model against the
        resonator at the trim's own code, at every corner.
    * - R15

@@ -708,3 +708,37 @@ The gate latches of ph1 and ph2 borrow time, and OpenSTA reports a slack of exac
 pins, which read as the worst setup slack. The flow bench leaves out borrowing paths whose slack is
 not negative, because the time they borrow is checked again at the ph[k] and clk_good endpoints; a
 borrow beyond its limit still counts.
+
+Model from the small-signal loop missed the pair's compression
+----------------------------------------------------------------
+
+The first Verilog-A model took the VDBA's transconductance from the ``loop_ac`` bench alone, the
+loop's small-signal frequency where the AGC would settle vctrl. It sat above the ``resonator`` bench
+at tt by 2.7% at code 115, 13.7% at code 48 and 0.6% at code 255, and by 2.5 to 2.9% at code 115 at
+the slow and fast corners. The pair compresses at the set amplitude (about 3 A^2 / (32 v_ov^2) for
+a small A), and near code 48 the pair almost switches. Two estimates of the compression at tt and
+code 115 were tried first: the square law with v_ov = I_tail / g_m gave 2.4% against the 2.7%
+needed, and the pair's DC transfer at w's full amplitude gave 3.1%, because the pair's reference
+gate is kicked by 3 to 5% of w through its filtered copy of vref, so the pair sees less than w.
+
+Fix: the ``vdba_pair`` bench sweeps the pair's input at each fitted code, and the compression is
+taken from that transfer at the amplitude that the pair itself sees. The model then sits within
+-0.9 to +0.6% of ``resonator`` at codes 48 to 255 at every corner. The +0.4 to +0.6% left near 2 MHz
+comes from the amplitude: the model compresses at the AGC block's set point (154.5 mV at tt), while
+the loop settles at 165 mV (186 mV at the fast corner). Why the loop settles above the set point,
+and higher at higher codes, is not found.
+
+Model not monotonic below the squarer's sweep at the fast corner
+-----------------------------------------------------------------
+
+At the fast corner the model gave monotonic 0 at the step from code 0 to 1. The squarer's sweep
+starts at code 48, and its fitted linear residue came out negative, so the tail current fell below
+zero under the sweep. The same sign came out in the 125 C fit at tt and in the 27 and 125 C fits at
+the slow corner. Fix: the linear term is held at zero or above.
+
+Model's loop search missed its pole at the fast corner and -40 C
+-----------------------------------------------------------------
+
+The first search band of ``loop_ac`` was too narrow to hold the loop's pole at the fast corner's
+process and supply at -40 C, and the fit stopped. Fix: the first band spans 0.4 to 2.0 times the
+guess with 161 points.
