@@ -33,7 +33,13 @@ settled.
 The sequencer is synthesised with Yosys to the kit's standard cells. The whole-circuit benches run
 that netlist as XSPICE digital gates (one or two a cell), the power-down bench runs the cells at
 transistor level so that their leakage counts, and the sequencer's own bench runs the RTL in Icarus
-through ngspice's d_cosim.
+through ngspice's d_cosim. A self-checking SystemVerilog testbench and a reset test run the RTL in
+Icarus alone, and the stock OpenROAD flow routes it (flow/).
+
+The frequency against all 256 codes, and its drift over temperature, come from a Verilog-A model of
+the DAC, the squarer and the VDBAs (models/), fitted at each corner from block benches of the
+transistors each time it runs (doc/model.rst). The trim takes its code from that model and runs the
+whole circuit at that code and its two neighbours.
 
 vref comes from a replica in the bias block. Each VDBA's reference gate, each damping block and the
 AGC take their own RC-filtered copy of it, so that one pair's gate kick does not reach another
