@@ -57,5 +57,17 @@ echo "sq_k = $&kfit"
 echo "sq_err_max_pct = $&errmax"
 echo "sq_err48_pct = $&err48"
 echo "sq_err115_pct = $&err115"
+
+* codes 1 to 48, for the model's low end, where the squarer's own offset decides the tail
+dc ibsrc 46.2963n 2.22222u 46.2963n
+let ib = i(vib)
+let ia = i(via)
+let itail = i(vtail)
+wrdata low_squarer_law.txt ib ia itail
+let n = length(ib)
+if n < 40
+  echo "low sweep stopped after $&n points"
+  quit 1
+end
 .endc
 .end

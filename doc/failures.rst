@@ -742,3 +742,23 @@ Model's loop search missed its pole at the fast corner and -40 C
 The first search band of ``loop_ac`` was too narrow to hold the loop's pole at the fast corner's
 process and supply at -40 C, and the fit stopped. Fix: the first band spans 0.4 to 2.0 times the
 guess with 161 points.
+
+Model not monotonic at the lowest codes over mismatch samples
+--------------------------------------------------------------
+
+In the first full sign-off run with the model (``.ci/run`` at commit d072221), 13 of the 20 mismatch
+samples gave monotonic 0 at tt, every time at codes 0 to 5, where the model's frequency was zero. The
+squarer's law was fitted from its sweep over codes 48 to 255 and carried below it, and under
+mismatch its constant term came out negative (-5 nA to -0.5 uA), so the law went through zero at a
+low code and the model clamped the tail there. The transistors do not do that: the ``squarer`` bench
+over all 256 codes in three mismatch samples at tt gave a tail that rises at every code, in one of
+them from only 1.9 nA at codes 0 to 4, where the squarer's own offset has taken the difference
+current to zero and the output mirror carries almost nothing.
+
+Fix: ``squarer_law`` also sweeps codes 1 to 48, and the model's squarer turns off smoothly where its
+law goes through zero, as the output mirror does: I_T = I_s ln(1 + exp(I_law / I_s)), with I_s fitted
+to that sweep (43 to 74 nA in the runs at tt). At and above code 48 it changes the tail by far less
+than 0.01%. Five samples at tt then gave monotonic 1 and a largest step of 1.05 to 1.13%. In the
+samples with a negative offset the lowest codes give a tail of a few nA and a model frequency of a
+few Hz, rising by a fraction of a hertz a code; whether the loop starts at all there is not
+simulated.

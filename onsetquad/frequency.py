@@ -130,6 +130,39 @@ def dac_currents(figures):
     return float(values[0]), values[1:].tolist()
 
 
+def soft_floor(current, softness):
+    """The tail of the squarer's output mirror, which turns off smoothly where the law goes through
+    zero: softness ln(1 + exp(current / softness)), strictly rising in the law's current."""
+    return softness * np.logaddexp(0.0, np.asarray(current, dtype=float) / softness)
+
+
+def squarer_low_softness(path, law):
+    """The softness of the output's turn-off, fitted in log error to the sweep of codes 1 to 48. Under
+    mismatch the squarer's own offset can take the law through zero at a low code, where the output
+    mirror then carries only a few nA, and the law alone would give no tail there."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise measure.MeasurementError(f"{path}: {error}") from error
+    if table.shape[0] < 40 or table.shape[1] != 4 or not np.all(np.isfinite(table)):
+        raise measure.MeasurementError(f"{path}: expected at least 40 rows of sweep, ib, ia and itail")
+    i_b, tail = table[:, 1], table[:, 3]
+    if np.any(tail <= 0) or np.any(i_b <= 0):
+        raise measure.MeasurementError(f"{path}: currents must be positive")
+    current = law_current(law, i_b)
+    choices = np.geomspace(1e-10, 2e-7, 200)
+    errors = [float(np.sum(np.log(np.maximum(soft_floor(current, softness), 1e-300) / tail) ** 2))
+              for softness in choices]
+    return float(choices[int(np.argmin(errors))])
+
+
+def law_current(law, i_b):
+    """The squarer's law before the output mirror's turn-off."""
+    i_b = np.asarray(i_b, dtype=float)
+    return (law["k"] * i_b ** 2 / law["i_a"] + law["i_0"] + law["c_1"] * i_b
+            + law["c_3"] * i_b ** 3 / law["i_a"] ** 2)
+
+
 def squarer_law(path):
     """k, the residue terms and I_A from the squarer's DC sweep, fitted in relative error."""
     try:
@@ -245,9 +278,10 @@ class Model:
 
     def tail(self, code):
         law = self.squarer
-        i_b = self.current(code)
-        return max(law["k"] * i_b ** 2 / law["i_a"] + law["i_0"] + law["c_1"] * i_b
-                   + law["c_3"] * i_b ** 3 / law["i_a"] ** 2, 1e-12)
+        current = law_current(law, self.current(code))
+        if "i_s" in law:
+            return float(soft_floor(current, law["i_s"]))
+        return max(float(current), 1e-12)
 
     def transconductance(self, tail):
         vdba = self.vdba
@@ -385,6 +419,7 @@ def fit(environment, temperature=None, tag="t27", codes=FIT_CODES):
         i_zero, bits = dac_currents(dac.result())
         squarer.result()
         law, law_error = squarer_law(environment.folder / f"{tag}_squarer_law.txt")
+        law["i_s"] = squarer_low_softness(environment.folder / f"low_{tag}_squarer_law.txt", law)
         partial = Model({"dac": {"i_zero": i_zero, "bits": bits}, "squarer": law, "vdba": {}, "a_set": 0.0})
         tails = {code: partial.tail(code) for code in codes}
         guesses = {code: SCALE_GUESS * math.sqrt(tails[code] / 1e-6) for code in codes}

@@ -138,6 +138,28 @@ def test_squarer_law_keeps_tail_rising_below_the_sweep():
     assert np.all(np.diff(tails) > 0)
 
 
+def test_low_end_softness_of_known_squarer():
+    law = {"k": 2.1, "i_a": 10e-6, "i_0": -0.2e-6, "c_1": 0.0, "c_3": 0.0}
+    softness = frequency.squarer_low_softness(CASES / "squarer_low_offset.txt", law)
+    assert softness == pytest.approx(50e-9, rel=0.05)
+
+
+def test_tail_keeps_rising_where_the_law_goes_through_zero():
+    law = {"k": 2.1, "i_a": 10e-6, "i_0": -0.3e-6, "c_1": 0.0, "c_3": 0.0, "i_s": 50e-9}
+    model = frequency.Model({"dac": {"i_zero": 0.0, "bits": [47e-9 * 2 ** k for k in range(8)]},
+                             "squarer": law, "vdba": {}, "a_set": 0.15})
+    tails = np.array([model.tail(code) for code in range(256)])
+    assert np.all(tails > 0)
+    assert np.all(np.diff(tails) > 0)
+    assert tails[115] == pytest.approx(2.1 * (115 * 47e-9) ** 2 / 10e-6 - 0.3e-6, rel=1e-6)
+
+
+def test_low_end_garbled_fails():
+    law = {"k": 2.1, "i_a": 10e-6, "i_0": 0.0, "c_1": 0.0, "c_3": 0.0}
+    with pytest.raises(MeasurementError):
+        frequency.squarer_low_softness(CASES / "garbled.txt", law)
+
+
 def test_squarer_law_garbled_fails():
     with pytest.raises(MeasurementError):
         frequency.squarer_law(CASES / "garbled.txt")

@@ -40,6 +40,14 @@ def squarer_case():
     tail = 2.1 * i_b ** 2 / i_a + 40e-9 - 0.01 * i_b
     save("squarer_sweep_falling.txt", np.column_stack([i_b, i_b, i_a, tail]))
 
+    # codes 1 to 48 of a squarer whose offset takes the law through zero near code 20, with the
+    # output turning off over 50 nA
+    i_b = np.linspace(46.3e-9, 2.22e-6, 47)
+    i_a = np.full_like(i_b, 10e-6)
+    law = 2.1 * i_b ** 2 / i_a - 0.2e-6
+    tail = 50e-9 * np.logaddexp(0.0, law / 50e-9)
+    save("squarer_low_offset.txt", np.column_stack([i_b, i_b, i_a, tail]))
+
 
 if __name__ == "__main__":
     pair_case()
