@@ -30,6 +30,9 @@ xmq xtop.avdd xtop.xdut.itail_q xtop.xdut.xvq.cs xtop.xdut.w1 xtop.xdut.vref_q x
 
 * reltol as in the whole-circuit decks osc and wake, which were run at both settings
 .option method=gear reltol=1e-3
+* The code-48 run sets a tighter truncation tolerance: with the default, a run at tt stopped at 9.6 us
+* with "timestep too small".
+.option trtol=7
 .control
 set num_threads=1
 * headroom of the stack: Vds - Vdsat of tail, pair and mirror in both VDBAs

@@ -762,3 +762,16 @@ than 0.01%. Five samples at tt then gave monotonic 1 and a largest step of 1.05 
 samples with a negative offset the lowest codes give a tail of a few nA and a model frequency of a
 few Hz, rising by a fraction of a hertz a code; whether the loop starts at all there is not
 simulated.
+
+Tuning bench stopped at code 48 at tt
+--------------------------------------
+
+In the sign-off run of ``.ci/run`` at commit d072221, the code-48 run of ``tune`` at tt stopped at
+9.64 us with "timestep too small", after the sequencer's reset had moved into an ``always_comb``
+and its synthesis had changed two cells (a21oi and o21ai in place of a21o and nor3). It stopped at the
+same time point when run again alone. The same deck ran through with trtol=0.3 and also with a
+maximum step of 1 ns in place of 2 ns, the first in less time.
+
+Fix: the code-48 run takes trtol=0.3 (``.option trtol``, set by the tuning command for that run
+alone); the code-255 run keeps ngspice's default of 7, so that the longest run of the sign-off does
+not grow.

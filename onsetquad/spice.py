@@ -34,11 +34,12 @@ class Environment:
         (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
     def deck(self, bench, name, params=None, record=None, includes=(), temperature=None, settings=None,
-             models=None, kit=True):
+             models=None, kit=True, options=None):
         """A runnable copy of benches/BENCH.sp on this corner, with some .param lines replaced, its
         record BENCH.txt renamed to NAME.txt, and more netlists included after the cells. The corner's
         temperature can be overridden, `set NAME = ...` lines and the parameters of `.model NAME TYPE`
-        lines set, and a deck of models alone left without the kit's header and the cells."""
+        lines set, `.option NAME=...` lines of their own replaced, and a deck of models alone left
+        without the kit's header and the cells."""
         text = (ROOT / "benches" / f"{bench}.sp").read_text()
         title, _, body = text.partition("\n")
         body = body.replace("$ROOT", str(ROOT))
@@ -52,6 +53,10 @@ class Environment:
             body, count = re.subn(rf"(?m)^set {key} = .*$", f"set {key} = {value}", body)
             if count != 1:
                 raise MeasurementError(f"{bench}: no single set {key} to replace")
+        for key, value in (options or {}).items():
+            body, count = re.subn(rf"(?m)^\.option {key}=\S+$", f".option {key}={value}", body)
+            if count != 1:
+                raise MeasurementError(f"{bench}: no single .option {key} to set")
         for model, values in (models or {}).items():
             listed = " ".join(f"{key}={value:.10g}" for key, value in values.items())
             body, count = re.subn(rf"(?m)^\.model {model} (\S+)$", rf".model {model} \1 {listed}", body)

@@ -16,11 +16,14 @@ STOP = {"top": "24u", "bottom": "40u"}
 # the figures' window holds at least ten cycles at each code: 10 us at code 255 (over 40 cycles) and
 # 20 us at code 48 (over 11 cycles)
 SETTLED = {"top": 10e-6, "bottom": 20e-6}
+# the code-48 run's truncation tolerance, tighter than ngspice's default of 7 (failure notes)
+TRTOL = {"top": "7", "bottom": "0.3"}
 
 
 def run_code(environment, label):
     name = f"tune_{label}"
-    figures = environment.run(environment.deck("tune", name, {"code": CODES[label], "tstop": STOP[label]}, record=True))
+    figures = environment.run(environment.deck("tune", name, {"code": CODES[label], "tstop": STOP[label]},
+                                               record=True, options={"trtol": TRTOL[label]}))
     data = measure.load_wrdata(environment.folder / f"{name}.txt", ["w1", "w2", "vctrl"])
     found = post.oscillation(data, data["time"][-1] - SETTLED[label])
     headroom, tail, pair, mirror, clamps = post.need(
