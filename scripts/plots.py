@@ -21,6 +21,8 @@ from onsetquad import measure, post  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 COLOURS = {"tt": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
+# each corner's own temperature, the key of the model's curve fitted there
+TEMPERATURES = {"tt": "27", "slow": "-40", "fast": "125"}
 SIZE = (6.4, 4.0)
 DPI = 100
 
@@ -57,12 +59,13 @@ def frequency_curve(run, out, name):
         except (OSError, ValueError) as error:
             raise measure.MeasurementError(f"{sweep_path}: {error}") from error
         codes = np.asarray(sweep["codes"], dtype=float)
-        mhz = np.asarray(sweep["mhz"]["27"], dtype=float)
+        mhz = np.asarray(sweep["mhz"][TEMPERATURES[corner]], dtype=float)
         if codes.shape != mhz.shape or codes.size != 256:
             raise measure.MeasurementError(f"{sweep_path}: expected 256 codes and frequencies")
         colour = COLOURS[corner]
         for axes in (whole, near):
-            axes.plot(codes, mhz, color=colour, linewidth=1, label=f"{corner}, model")
+            axes.plot(codes, mhz, color=colour, linewidth=1,
+                      label=f"{corner} ({TEMPERATURES[corner]} C), model")
 
         # whole-circuit points: the trim's three codes and the tuning ends
         trim = json.loads((run / "trim" / corner / "trim_model.json").read_text())
