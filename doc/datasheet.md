@@ -119,7 +119,13 @@ The code is chosen once, at 27 C, on the tester:
 Because the frequency is linear in the code, each step is about 0.85% near 2 MHz, so the kept code
 is within about 0.45% of 2.00 MHz at 27 C. The drift of that code over temperature is given above.
 
-TRIM_EXAMPLE
+As a worked example, the procedure was run on the Verilog-A model fitted at 27 C with the process and
+supply of each sign-off corner (tt at 3.3 V, ss at 3.0 V, ff at 3.6 V), as a tester would meet them:
+
+TRIM_TABLE
+
+At the slow corner's process and supply the code comes out higher (134) and at the fast corner's
+lower (105), and the same codes then drift with temperature as the characteristics above give.
 
 ## Area
 
