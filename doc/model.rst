@@ -23,7 +23,12 @@ a linear term that matter at low codes and a cubic term that bends the top of th
 
 .. code-block:: text
 
-   I_T = k I_B^2 / I_A + I_0 + c_1 I_B + c_3 I_B^3 / I_A^2
+   I_law = k I_B^2 / I_A + I_0 + c_1 I_B + c_3 I_B^3 / I_A^2
+   I_T   = I_s ln(1 + exp(I_law / I_s))
+
+Under mismatch the squarer's own offset can take the law through zero at a low code. The output
+mirror then turns off smoothly and carries a few nA, and I_s, fitted to a second sweep over codes 1
+to 48, describes that turn-off. Above code 48 it changes I_T by far less than 0.01%.
 
 Each VDBA is a square-law pair into the capacitance C_z at z, followed by a source follower of gain
 a_f with one pole f_p. The pair's small-signal transconductance follows the tail current with a
@@ -67,8 +72,9 @@ Every figure below is fitted at the corner's process, supply and temperature, ea
      - .op per bit
      - I_zero and the eight bit currents
    * - ``squarer_law``
-     - DC sweep of I_B over codes 48 to 255
-     - k, I_0, c_1 and c_3, a least-squares fit in relative error
+     - DC sweeps of I_B over codes 48 to 255 and 1 to 48
+     - k, I_0, c_1 and c_3, a least-squares fit in relative error over the first, and I_s, fitted in
+       log error over the second
    * - ``loop_ac``
      - .op and .ac at codes 48, 115 and 255
      - the loop's small-signal frequency where the AGC would settle vctrl, the kick on vref, C_z,
