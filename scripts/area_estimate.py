@@ -63,7 +63,7 @@ def main():
     drawn = {cell: drawn_area(cell) for cell in DRAWN}
     gates = sum(parts(c)[0] for c in DRAWN)
     ratio = (sum(drawn[c] for c in DRAWN) - sum(parts(c)[1] for c in DRAWN)) / gates
-    print("| block | copies | area (um2) | source |")
+    print("| block | copies | area of one (um2) | source |")
     print("|---|---|---|---|")
     total = 0.0
     for cell, copies in DRAWN.items():
@@ -83,7 +83,7 @@ def main():
         total += sequencer
         print(f"| sequencer | 1 | {sequencer:.0f} | routed |")
     print(f"\ncell to gate area ratio of the drawn cells: {ratio:.2f}")
-    print(f"total: {total:.0f} um2 ({total * 1e-6:.4f} mm2)")
+    print(f"total of the blocks: {total:.0f} um2 ({total * 1e-6:.4f} mm2), without the wiring between them")
 
 
 if __name__ == "__main__":
