@@ -140,12 +140,7 @@ def squarer_low_softness(path, law):
     """The softness of the output's turn-off, fitted in log error to the sweep of codes 1 to 48. Under
     mismatch the squarer's own offset can take the law through zero at a low code, where the output
     mirror then carries only a few nA, and the law alone would give no tail there."""
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise measure.MeasurementError(f"{path}: {error}") from error
-    if table.shape[0] < 40 or table.shape[1] != 4 or not np.all(np.isfinite(table)):
-        raise measure.MeasurementError(f"{path}: expected at least 40 rows of sweep, ib, ia and itail")
+    table = squarer_sweep(path, 40)
     i_b, tail = table[:, 1], table[:, 3]
     if np.any(tail <= 0) or np.any(i_b <= 0):
         raise measure.MeasurementError(f"{path}: currents must be positive")
@@ -163,14 +158,20 @@ def law_current(law, i_b):
             + law["c_3"] * i_b ** 3 / law["i_a"] ** 2)
 
 
-def squarer_law(path):
-    """k, the residue terms and I_A from the squarer's DC sweep, fitted in relative error."""
+def squarer_sweep(path, rows):
+    """A sweep of squarer_law: the swept current, I_B, I_A and the tail, in at least `rows` rows."""
     try:
         table = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise measure.MeasurementError(f"{path}: {error}") from error
-    if table.shape[0] < 50 or table.shape[1] != 4 or not np.all(np.isfinite(table)):
-        raise measure.MeasurementError(f"{path}: expected at least 50 rows of sweep, ib, ia and itail")
+    if table.shape[0] < rows or table.shape[1] != 4 or not np.all(np.isfinite(table)):
+        raise measure.MeasurementError(f"{path}: expected at least {rows} rows of sweep, ib, ia and itail")
+    return table
+
+
+def squarer_law(path):
+    """k, the residue terms and I_A from the squarer's DC sweep, fitted in relative error."""
+    table = squarer_sweep(path, 50)
     i_b, i_a, tail = table[:, 1], table[:, 2], table[:, 3]
     if np.any(i_b <= 0) or np.any(i_a <= 0) or np.any(tail <= 0):
         raise measure.MeasurementError(f"{path}: currents must be positive")

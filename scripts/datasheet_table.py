@@ -6,15 +6,12 @@ Each line of the table is one row of the sign-off: its least, typical and greate
 corners at which the run judged it (over the mismatch samples for a row with samples), and the
 netlist that made it. RUN names the run in the table's caption."""
 
-import csv
-import re
 import sys
 import tomllib
-from collections import defaultdict
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from results_table import netlists  # noqa: E402
+from results_table import netlists, read_values  # noqa: E402
 
 CORNERS = ["tt", "slow", "fast"]
 
@@ -55,13 +52,7 @@ def number(value, digits):
 def main():
     if len(sys.argv) != 3:
         sys.exit(__doc__)
-    values = defaultdict(lambda: defaultdict(list))
-    with open(sys.argv[1], newline="") as handle:
-        for record in csv.DictReader(handle):
-            where = re.fullmatch(r"([a-z]+)[ ,]*(.*)", record["where"])
-            if where is None or where.group(1) not in CORNERS:
-                sys.exit(f"unparsed corner in {record}")
-            values[record["row"]][where.group(1)].append(float(record["value"]))
+    values, _ = read_values(sys.argv[1])
     kinds = netlists()
     rows = {}
     for name in ("signoff/onset_quad.limits.toml", "signoff/onset_quad.toml"):

@@ -63,18 +63,25 @@ def limit(row):
     return f"at most {row['max']}{unit}"
 
 
-def main():
-    if len(sys.argv) != 3:
-        sys.exit(__doc__)
+def read_values(path):
+    """The figures of values.csv by row and corner, and the run's own words for each (a temperature,
+    a statistic, a sample)."""
     values = defaultdict(lambda: defaultdict(list))
     words = {}
-    with open(sys.argv[1], newline="") as handle:
+    with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
             where = re.fullmatch(r"([a-z]+)[ ,]*(.*)", record["where"])
             if where is None or where.group(1) not in CORNERS:
                 sys.exit(f"unparsed corner in {record}")
             values[record["row"]][where.group(1)].append(float(record["value"]))
             words[record["row"], where.group(1)] = where.group(2)
+    return values, words
+
+
+def main():
+    if len(sys.argv) != 3:
+        sys.exit(__doc__)
+    values, words = read_values(sys.argv[1])
     kinds = netlists()
     print(f"| row | limit | {' | '.join(CORNERS)} | figure | netlist |")
     print("|---|---|" + "---|" * len(CORNERS) + "---|---|")
