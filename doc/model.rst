@@ -111,8 +111,9 @@ and 255 and within 0.22% at code 48, where the pair's harmonics are largest.
 Parameters at the three corners
 -------------------------------
 
-From ``signoff sim signoff/onset_quad.toml model --corner CORNER --samples 0`` on commit
-286e72b (extracted VDBA and squarer, schematics elsewhere).
+From the ``model`` bench of the sign-off run of ``.ci/run`` in a fresh clone of commit b41d89c
+(extracted VDBA and squarer, schematics elsewhere); the fits of commit 286e72b gave the same figures
+to the digits shown, which had no I_s yet.
 
 .. list-table:: fitted at the corner's own temperature
    :header-rows: 1
@@ -145,6 +146,10 @@ From ``signoff sim signoff/onset_quad.toml model --corner CORNER --samples 0`` o
      - -0.0393
      - -0.0280
      - -0.0693
+   * - I_s (nA)
+     - 43.4
+     - 17.4
+     - 200 (the top of its fitted range)
    * - k_gm (A^0.5/V)
      - 0.03273
      - 0.03535
@@ -309,12 +314,19 @@ The ``trim`` command with this model (``signoff sim signoff/onset_quad.toml trim
      - 14.8 min
      - 14.0 min
 
+At the fast corner the soft turn-off's fit stops at the top of its range: at 125 C the squarer's
+low-code tail stands above its law, more than a turn-off of 200 nA explains. It moves the tail at
+code 48 by about 0.04% and less above.
+
 Over mismatch
 ~~~~~~~~~~~~~
 
-A run of two samples at tt (``--samples 2``) gave monotonic 1 in both and step_max_pct from 1.046 to
-1.089%, about 36 CPU seconds a sample. A sample fits at the corner's temperature alone and prints no
-drift, since the drift row has no samples.
+A sample fits at the corner's temperature alone and prints no drift, since the drift row has no
+samples; it takes about 36 CPU seconds. In the sign-off run of ``.ci/run`` at commit b41d89c the 20
+samples at tt gave monotonic 1 in every sample and step_max_pct from 1.026 to 1.286%. The run before
+it, at commit d072221, without the squarer's soft turn-off, gave monotonic 0 in 13 of the 20 samples,
+each at codes 0 to 5 (design failure notes, "Model not monotonic at the lowest codes over mismatch
+samples").
 
 ``make model-mismatch`` runs the same bench over 200 samples at tt, and ``make model-check`` runs
 the resonator at codes 48, 80, 115, 140, 200 and 255 at every corner against a model run. Neither
@@ -323,9 +335,12 @@ has been run yet, so neither has a result here.
 Limits of the model
 ~~~~~~~~~~~~~~~~~~~
 
-The squarer's law is swept from code 48 up. Below it the fitted residue is extrapolated, and its
-linear term is held at zero or above so that the tail cannot fall with I_B where nothing was
-measured (the fits at -40 C and 125 C of some corners gave a negative one). The pair's compression
+The squarer's law is fitted from code 48 up, and below it only its turn-off is fitted, so the law's
+residue is extrapolated there. Its linear term is held at zero or above so that the tail cannot fall
+with I_B below the sweep (the fits at -40 C and 125 C of some corners gave a negative one). In a
+sample whose squarer offset is negative the lowest codes give a tail of a few nA and a model
+frequency of a few hertz, which still rises at every code; whether the loop starts at all there is
+not simulated. The pair's compression
 is a square-law shape fitted at one amplitude, so the model follows a change of amplitude only
 through that shape.
 

@@ -17,14 +17,14 @@ CORNERS = ["tt", "slow", "fast"]
 
 # parameter, condition, sign-off row, unit, digits
 LINES = [
-    ("Frequency at the trimmed code", "trim at 27 C, best of the model's code and its neighbours", "freq_trimmed", "MHz", 4),
+    ("Frequency at the trimmed code", "best of the model's code and its two neighbours, trimmed at each corner", "freq_trimmed", "MHz", 4),
     ("Frequency at code 255", "", "tune_top_corners", "MHz", 3),
     ("Frequency at code 48", "", "tune_bottom_corners", "MHz", 3),
     ("Monotonic over the 256 codes", "1 = yes", "monotonic", "", 0),
     ("Largest step within 1.8 to 2.2 MHz", "", "step", "%", 2),
     ("Largest step within 1.8 to 2.2 MHz", "20 mismatch samples", "step_mismatch", "%", 2),
     ("Drift of a 27 C trim", "-40 to 125 C", "drift", "%", 1),
-    ("Model against transistors", "at the model's code", "model_agreement", "%", 2),
+    ("Verilog-A model against the whole circuit", "frequency at the model's code", "model_agreement", "%", 2),
     ("Quadrature error", "code 115", "quadrature", "deg", 2),
     ("Quadrature error", "mean + 3 sigma, 20 samples", "quadrature_mismatch", "deg", 2),
     ("Amplitude at w, peak", "code 115", "amplitude", "mV", 1),

@@ -3,7 +3,7 @@
 Onset-Quad is a four-phase clock macro for a multiphase buck controller on IHP SG13G2. It gives four
 phases at 0, 90, 180 and 270 degrees at a nominal 2.00 MHz, trimmed by an 8-bit code, and a
 clk_good flag that rises once the phases are valid. The frequency is linear in the trim code's DAC
-current, so every trim step has the same size in hertz (about 17 kHz, 0.85% at 2 MHz), and it tunes
+current, so every trim step has the same size in hertz (about 18 kHz, 0.9% at 2 MHz), and it tunes
 from below 1 MHz to above 4 MHz.
 
 The core is a gm-C quadrature oscillator of two voltage differencing buffered amplifiers (VDBA). A
@@ -64,15 +64,45 @@ and HBTs, 3.0 V, dvdd 1.08 V, -40 C) and fast (ff devices, bcs passives, 3.6 V, 
 
 ## Electrical characteristics
 
-ELECTRICAL_TABLE
+| parameter | condition | min | typ | max | unit | source |
+|---|---|---|---|---|---|---|
+| Frequency at the trimmed code | best of the model's code and its two neighbours, trimmed at each corner | 1.9949 | 1.9949 | 2.0067 | MHz | extracted core |
+| Frequency at code 255 |  | 4.187 | 4.353 | 4.358 | MHz | extracted core |
+| Frequency at code 48 |  | 0.594 | 0.629 | 0.642 | MHz | extracted core |
+| Monotonic over the 256 codes | 1 = yes | 1 | 1 | 1 |  | model, fitted on the extracted core |
+| Largest step within 1.8 to 2.2 MHz |  | 1.01 | 1.04 | 1.04 | % | model, fitted on the extracted core |
+| Largest step within 1.8 to 2.2 MHz | 20 mismatch samples | 1.03 |  | 1.29 | % | model, fitted on the extracted core |
+| Drift of a 27 C trim | -40 to 125 C | 16.2 | 16.2 | 16.5 | % | model, fitted on the extracted core |
+| Verilog-A model against the whole circuit | frequency at the model's code | 0.36 | 0.37 | 0.43 | % | extracted core |
+| Quadrature error | code 115 | 0.57 | 0.57 | 1.01 | deg | extracted core |
+| Quadrature error | mean + 3 sigma, 20 samples |  |  | 2.30 | deg | extracted core |
+| Amplitude at w, peak | code 115 | 140.9 | 155.6 | 171.1 | mV | extracted core |
+| Amplitude at w, peak | 20 samples | 153.6 |  | 161.4 | mV | extracted core |
+| THD at w | trimmed code | 0.71 | 0.71 | 0.75 | % | extracted core |
+| Active power | 3.3 V, trimmed code, with ia and iref |  | 1.045 |  | mW | extracted core |
+| Power-down current | 125 C, avdd and dvdd | 0.018 | 0.041 | 0.151 | uA | extracted core |
+| pd release to clk_good | code 115 | 17.8 | 17.8 | 20.4 | us | extracted core |
+| Frequency error after clk_good | against settled | 0.05 | 0.08 | 0.08 | % | extracted core |
+| Amplitude settling to 10% | from pd release | 7.4 | 9.4 | 11.3 | us | extracted core |
+| Amplitude loop phase margin |  | 68.1 | 71.0 | 71.0 | deg | extracted core |
+| Comparator hysteresis |  | 3.1 | 5.6 | 12.6 | mV | schematic |
+| ph0 to ph2 rise skew |  | 0.09 | 0.12 | 0.14 | ns | schematic |
+| Edges of ph_raw0 to clk_good | logic at transistor level | 32 | 32 | 32 |  | schematic |
+| Reset hold after the logic rail |  | 78 | 137 | 220 | ns | schematic |
+| Sequencer setup slack | routed, slow and fast, 5% derate |  | 0.26 |  | ns | routed layout |
+| Sequencer hold slack | routed, slow and fast, 5% derate |  | 0.10 |  | ns | routed layout |
+
+Written by scripts/datasheet_table.py from .ci/run in a fresh clone of commit b41d89c.
 
 Min and max are taken over the three corners (over the 20 mismatch samples for a condition that
 names them), typ is the tt corner. The source column says which netlist made the figure: "extracted
 core" for a whole-circuit or block bench that holds the two VDBAs and the squarer as extracted from
 their layouts (capacitance only), with every other block from its schematic with the kit's junction
-areas and estimated wire loads; "schematic" for a bench that holds none of the drawn cells; "model"
-for the Verilog-A model fitted at that corner from the block benches; "routed layout" for the
-sequencer's static timing after the OpenROAD flow.
+areas and estimated wire loads; "schematic" for a bench that holds none of the drawn cells; "model,
+fitted on the extracted core" for the Verilog-A model, fitted at that corner from block benches that
+hold the drawn cells; "routed layout" for the sequencer's static timing after the OpenROAD flow. The
+typ column of the sequencer's slack is the worse of its slow and fast corners. Every figure of the
+table comes from the one run named under it.
 
 ## Curves
 
@@ -110,27 +140,70 @@ outputs low, and the next release counts from zero.
 
 The code is chosen once, at 27 C, on the tester:
 
-1. Release pd with a trial code and wait for clk_good (25 us at most).
-2. Measure the frequency of ph0 and search the code by bisection, MSB first: set the bit, keep it
-   if the frequency is still at or below 2.00 MHz, and go on to the next bit. Eight measurements
-   give the highest code at or below 2.00 MHz.
-3. Measure that code's two neighbours and keep whichever of the three codes is nearest 2.00 MHz.
+1. Each measurement sets a trial code on trim[7:0] while pd is high, releases pd, waits for
+   clk_good (25 us at most) and measures the frequency of ph0 over many cycles.
+2. The code is searched by bisection, MSB first: set the bit, keep it if the frequency is still at
+   or below 2.00 MHz, and go on to the next bit. Eight measurements give the highest code at or
+   below 2.00 MHz.
+3. That code's two neighbours are measured too, and whichever of the three codes is nearest 2.00 MHz
+   is kept.
 
-Because the frequency is linear in the code, each step is about 0.85% near 2 MHz, so the kept code
-is within about 0.45% of 2.00 MHz at 27 C. The drift of that code over temperature is given above.
+Because the frequency is linear in the code, each step is about 0.9% near 2 MHz, so the kept code
+is within about 0.5% of 2.00 MHz at 27 C. The drift of that code over temperature is given above.
 
 As a worked example, the procedure was run on the Verilog-A model fitted at 27 C with the process and
 supply of each sign-off corner (tt at 3.3 V, ss at 3.0 V, ff at 3.6 V), as a tester would meet them:
 
-TRIM_TABLE
+| corner | bisection, code: MHz (kept in bold) | found | neighbours, MHz | kept code | MHz |
+|---|---|---|---|---|---|
+| tt | 128: 2.169, **64: 0.944**, **96: 1.568**, **112: 1.871**, 120: 2.021, **116: 1.946**, **118: 1.984**, 119: 2.002 | 118 | 117: 1.965, 119: 2.002 | 119 | 2.002 |
+| slow | **128: 1.908**, 192: 2.897, 160: 2.412, 144: 2.163, 136: 2.036, **132: 1.972**, 134: 2.004, **133: 1.988** | 133 | 132: 1.972, 134: 2.004 | 134 | 2.004 |
+| fast | 128: 2.490, **64: 1.075**, **96: 1.798**, 112: 2.147, **104: 1.973**, 108: 2.061, 106: 2.017, **105: 1.995** | 105 | 104: 1.973, 106: 2.017 | 105 | 1.995 |
+
+Written by scripts/trim_example.py from the model bench of .ci/run in a fresh clone of commit b41d89c.
 
 At the slow corner's process and supply the code comes out higher (134) and at the fast corner's
 lower (105), and the same codes then drift with temperature as the characteristics above give.
 
 ## Area
 
-AREA_TABLE
+The two VDBAs and the squarer are drawn in Magic and the sequencer is routed by the stock OpenROAD
+flow. The other blocks are not drawn yet, so their area is an estimate: each transistor's gate area
+times the ratio of cell area to gate area of the drawn cells (5.0), plus each capacitor's and
+resistor's own area times 1.2. The table is printed by `make area` (scripts/area_estimate.py) with
+the sequencer's routed die area from `make flow`.
+
+| block | copies | area of one (um2) | source |
+|---|---|---|---|
+| squarer | 1 | 35818 | drawn |
+| vdba | 2 | 10915 | drawn |
+| dac | 1 | 32260 | estimate |
+| bias | 1 | 7903 | estimate |
+| damp | 2 | 3625 | estimate |
+| agc | 1 | 26448 | estimate |
+| comparator | 2 | 3538 | estimate |
+| ls_down | 2 | 11 | estimate |
+| ls_up | 9 | 44 | estimate |
+| logic_rail | 1 | 1922 | estimate |
+| top-level filters | 1 | 8784 | estimate |
+| sequencer | 1 | 3736 | routed |
+
+cell to gate area ratio of the drawn cells: 5.04
+total of the blocks: 153448 um2 (0.1534 mm2), without the wiring between them
+
+The drawn cells' areas are their bounding boxes. The routed sequencer's core is 2199 um2, of which
+its standard cells take 1034 um2, inside a die of 3736 um2 that holds its power ring. The wiring
+between the blocks, the pins and the guard rings of the top level are not estimated, so the macro
+will come out larger than the total above.
 
 ## Not yet met
 
-PENDING
+The sign-off's pending list (signoff/pending) holds one row, the stretch row for THD at the typical
+corner: 0.71% against 0.5%, with three recorded attempts (design failure notes, "THD at the typical
+corner above the 0.5% of the stretch row"). The second harmonic is made in the VDBA pairs as z
+swings, most in the one whose signal is on the mirror side, and in the reference gates' kick on their
+filtered vref copies. It gates nothing, and the binding limit of 2% holds at every corner.
+
+Not part of the sign-off: the blocks other than the VDBAs, the squarer and the sequencer are not
+drawn, the macro has no top-level layout, and the noise and jitter of the phases have not been
+estimated.
