@@ -157,7 +157,7 @@ model-check: all deps
 	@mkdir -p build/model-check
 	signoff sim signoff/onset_quad.toml model --corner tt,slow,fast --samples 0 --out build/model-check -j 1
 	signoff sim signoff/onset_quad.toml resonator --corner tt,slow,fast --at code=$(CHECK_CODES) \
-		--out build/model-check/transistors -j 3
+		--at tstop=30u --at window=10u --out build/model-check/transistors -j $(MODEL_JOBS)
 	python3 scripts/model_check.py build/model-check build/model-check/transistors > build/model-check/table.md
 	cat build/model-check/table.md
 

@@ -775,3 +775,13 @@ maximum step of 1 ns in place of 2 ns, the first in less time.
 Fix: the code-48 run takes trtol=0.3 (``.option trtol``, set by the tuning command for that run
 alone); the code-255 run keeps ngspice's default of 7, so that the longest run of the sign-off does
 not grow.
+
+Model fit stopped in two of 200 mismatch samples
+-------------------------------------------------
+
+``make model-mismatch`` (200 samples at tt, at commit 98457ea) ran 198 samples, and two stopped with
+"no square-law overdrive gives a compression of 0.7680": in those samples the pair's describing
+function at code 48 fell below what a square-law pair gives with its overdrive at A / sqrt(2), where
+it starts to switch fully at the peaks, and the search for the overdrive started there.
+
+Fix: the search starts at A / 20. The 200 samples were not run again after it.

@@ -101,7 +101,9 @@ def overdrive_for(amplitude, ratio):
     """Balanced overdrive of the square-law pair whose compression at the amplitude is the ratio."""
     if not 0.0 < ratio < 1.0:
         raise measure.MeasurementError(f"compression ratio {ratio:.4f} is not between 0 and 1")
-    low, high = amplitude / math.sqrt(2.0), 100.0 * amplitude
+    # Below amplitude / sqrt(2) the pair switches fully at the peaks, which a mismatch sample can
+    # reach at code 48, so the search starts well below it.
+    low, high = amplitude / 20.0, 100.0 * amplitude
     if not square_law_ratio(amplitude, low) <= ratio <= square_law_ratio(amplitude, high):
         raise measure.MeasurementError(f"no square-law overdrive gives a compression of {ratio:.4f}")
     for _ in range(60):

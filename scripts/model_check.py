@@ -28,7 +28,7 @@ def transistor_runs(folder):
     runs = []
     for deck in sorted(folder.glob("spec/resonator/**/run.sp")):
         text = deck.read_text()
-        corner = re.match(r"\* run at (\S+?),", text)
+        corner = re.match(r"(\w+?)_code_", deck.parent.name)
         code = re.search(r"(?m)^\.param code=(\d+)", text)
         log = deck.with_name("run.log")
         found = re.search(r"(?m)^f_osc_mhz\s*=\s*([-+0-9.eE]+)", log.read_text() if log.is_file() else "")

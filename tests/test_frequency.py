@@ -160,6 +160,12 @@ def test_low_end_garbled_fails():
         frequency.squarer_low_softness(CASES / "garbled.txt", law)
 
 
+def test_overdrive_where_the_pair_switches_at_the_peaks():
+    overdrive = frequency.overdrive_for(0.15, 0.768)
+    assert overdrive < 0.15 / np.sqrt(2.0)
+    assert frequency.square_law_ratio(0.15, overdrive) == pytest.approx(0.768, abs=1e-6)
+
+
 def test_squarer_law_garbled_fails():
     with pytest.raises(MeasurementError):
         frequency.squarer_law(CASES / "garbled.txt")
