@@ -328,9 +328,118 @@ it, at commit d072221, without the squarer's soft turn-off, gave monotonic 0 in 
 each at codes 0 to 5 (design failure notes, "Model not monotonic at the lowest codes over mismatch
 samples").
 
-``make model-mismatch`` runs the same bench over 200 samples at tt, and ``make model-check`` runs
-the resonator at codes 48, 80, 115, 140, 200 and 255 at every corner against a model run. Neither
-has been run yet, so neither has a result here.
+``make model-mismatch`` runs the same bench over 200 samples at tt. Its run at commit 98457ea
+(``MODEL_JOBS=5``) finished 198 samples: every one monotonic, and step_max_pct from 0.950 to 1.286%
+(mean 1.077%, sigma 0.060%, so mean plus 3 sigma 1.26%), the largest in sample 9. Two samples
+stopped in the fit, because the search for the pair's overdrive did not reach below A / sqrt(2); it
+has been widened since, and the 200 samples were not run again (design failure notes, "Model fit
+stopped in two of 200 mismatch samples").
+
+``make model-check`` runs the ``resonator`` bench 30 us long (10 us of window) at codes 48, 80,
+115, 140, 200 and 255 at every corner, against a model run at each corner. Its run (model at commit
+98457ea, resonator at commit f75f6c7, the same bench and circuits) gave the model within 1% of the
+transistors over the whole range:
+
+.. list-table:: resonator against the model, in MHz and percent
+   :header-rows: 1
+
+   * - corner
+     - code
+     - resonator
+     - model
+     - model error %
+   * - fast
+     - 48
+     - 0.5942
+     - 0.5916
+     - -0.44
+   * - fast
+     - 80
+     - 1.1969
+     - 1.2001
+     - +0.27
+   * - fast
+     - 115
+     - 1.8467
+     - 1.8517
+     - +0.27
+   * - fast
+     - 140
+     - 2.2934
+     - 2.3015
+     - +0.35
+   * - fast
+     - 200
+     - 3.3130
+     - 3.3250
+     - +0.37
+   * - fast
+     - 255
+     - 4.1881
+     - 4.1963
+     - +0.20
+   * - slow
+     - 48
+     - 0.6435
+     - 0.6372
+     - -0.97
+   * - slow
+     - 80
+     - 1.2667
+     - 1.2714
+     - +0.37
+   * - slow
+     - 115
+     - 1.9311
+     - 1.9358
+     - +0.24
+   * - slow
+     - 140
+     - 2.3919
+     - 2.3949
+     - +0.13
+   * - slow
+     - 200
+     - 3.4516
+     - 3.4512
+     - -0.01
+   * - slow
+     - 255
+     - 4.3596
+     - 4.3677
+     - +0.19
+   * - tt
+     - 48
+     - 0.6293
+     - 0.6235
+     - -0.92
+   * - tt
+     - 80
+     - 1.2567
+     - 1.2591
+     - +0.19
+   * - tt
+     - 115
+     - 1.9231
+     - 1.9277
+     - +0.24
+   * - tt
+     - 140
+     - 2.3834
+     - 2.3891
+     - +0.24
+   * - tt
+     - 200
+     - 3.4401
+     - 3.4465
+     - +0.19
+   * - tt
+     - 255
+     - 4.3537
+     - 4.3583
+     - +0.10
+
+The model stands 0.1 to 0.4% high from code 80 up and about 0.4 to 1% low at code 48.
 
 Limits of the model
 ~~~~~~~~~~~~~~~~~~~
