@@ -111,6 +111,10 @@ points (the trim's three codes and the two ends of the tuning range):
 
 ![frequency against code](plot_frequency.png)
 
+Against the transistors of the resonator bench (the two VDBAs in their loop with damping, AGC and
+loads), the model stands within 1% over codes 48 to 255 at every corner (`make model-check`,
+recorded in doc/model.rst), and within 0.45% of the whole circuit at the trimmed code.
+
 The two sines at w and the four phases at the nominal code, tt:
 
 ![phases](plot_phases.png)
