@@ -2,9 +2,10 @@
 
 Onset-Quad is a four-phase clock macro for a multiphase buck controller on IHP SG13G2. It gives four
 phases at 0, 90, 180 and 270 degrees at a nominal 2.00 MHz, trimmed by an 8-bit code, and a
-clk_good flag that rises once the phases are valid. The frequency is linear in the trim code's DAC
-current, so every trim step has the same size in hertz (about 18 kHz, 0.9% at 2 MHz), and it tunes
-from below 1 MHz to above 4 MHz.
+clk_good flag that rises once the phases are valid. The frequency is close to linear in the trim
+code's DAC current from about code 80 up, so the trim steps near the nominal code have about the same
+size in hertz (about 18 kHz, 0.9% at 2 MHz), and it tunes from below 1 MHz to above 4 MHz. Below code
+80 the input pair's compression at the fixed amplitude bends the curve down.
 
 The core is a gm-C quadrature oscillator of two voltage differencing buffered amplifiers (VDBA). A
 current squarer sets their tail current to k I_B^2 / I_A, so that the pair's transconductance
