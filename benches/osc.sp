@@ -3,8 +3,9 @@
 .include $ROOT/circuits/onset_quad.sp
 .include $ROOT/build/rtl/sequencer_xspice.sp
 .param code=115
-* run length: clk_good rises by 22 us at every corner, and the figures take at least ten cycles after it
-.param tstop=29u
+* run length: the figures take at least ten cycles after clk_good, which rises by 19.5 us at 3.3 and
+* 3.6 V and by 22 us at 3.0 V, where the run is 2 us longer
+.param tstop={vdd<3.1?29u:27u}
 .csparam tstop={tstop}
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}

@@ -29,9 +29,11 @@ stays in the pending list of the sign-off until the bench exists.
      - breaks freq_trimmed
      - Fit g_m as a describing function at 2 MHz and the set amplitude, with the follower's gain and
        phase; the fit's own error at most 0.7%.
-     - The ``trim`` command, which prints model_error_pct and fit_error_pct at every corner. Its
-       Verilog-A model takes the pair's compression from a DC sweep of the pair at the set amplitude
-       (``vdba_pair``), and the loop's frequency where the AGC would settle vctrl (see R14).
+     - The ``trim`` command, which prints model_error_pct at every corner, and ``make model-check``,
+       the model against the ``resonator`` bench at six codes from 48 to 255 at every corner
+       (doc/model.rst). The Verilog-A model takes the pair's compression from a DC sweep of the pair at
+       the set amplitude (``vdba_pair``), and the loop's frequency where the AGC would settle vctrl
+       (see R14).
    * - R3
      - With vctrl held at a rail in power-down, the AGC winds up and the amplitude settles only after
        20 to 42 us.
@@ -145,9 +147,9 @@ stays in the pending list of the sign-off until the bench exists.
        place, broken at one input, where vctrl is searched until the loop's pole sits on the jw axis
        (where the AGC settles it), at codes 48, 115 and 255, with the pair's compression from
        ``vdba_pair`` at the amplitude that the pair sees; the trim still tries the model's code and its
-       two neighbours, and ``resonator`` runs once at the trim's code for fit_error_pct.
-     - ``trim`` model_error_pct (row model_agreement) and fit_error_pct, the model against the
-       resonator at the trim's own code, at every corner.
+       two neighbours.
+     - ``trim`` model_error_pct (row model_agreement) at every corner, and ``make model-check``, the
+       model against the resonator at six codes per corner (doc/model.rst).
    * - R15
      - The whole sign-off needs about 265 CPU minutes of whole-circuit runs before extraction, past
        the 40-minute plan.

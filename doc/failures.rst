@@ -785,3 +785,19 @@ function at code 48 fell below what a square-law pair gives with its overdrive a
 it starts to switch fully at the peaks, and the search for the overdrive started there.
 
 Fix: the search starts at A / 20. The 200 samples were not run again after it.
+
+Sign-off over 40 minutes on a slower run
+-----------------------------------------
+
+``.ci/run`` in a fresh clone of commit 2d4f7b4 took 2524 s of wall time and 18323 s of CPU time,
+against 2313 s and 16733 s at commit b41d89c, whose simulations were the same. Every run of the
+sign-off took about 10% longer (``osc`` at tt 516 against 463 s, the trim at tt 780 against 730 s),
+so the machine ran slower, and the sign-off is bound by CPU time from its first minute to its last:
+eight runs stand at once until the tuning runs finish. ``osc`` alone is about 60% of it, 23 runs of
+29 us.
+
+Fix: ``osc`` runs 27 us at 3.3 and 3.6 V, where clk_good rises by 19.5 us, and keeps 29 us at 3.0 V,
+where it rises by 22 us, so that at least ten cycles follow clk_good at every corner; and the trim no
+longer runs the resonator at its own code for fit_error_pct, a figure that no row judges
+(``make model-check`` compares the model with the resonator over the whole range). Together about 20
+CPU minutes.

@@ -318,6 +318,9 @@ At the fast corner the soft turn-off's fit stops at the top of its range: at 125
 low-code tail stands above its law, more than a turn-off of 200 nA explains. It moves the tail at
 code 48 by about 0.04% and less above.
 
+The trim has since stopped running the resonator at its code for fit_error_pct, to save CPU time
+in the sign-off; ``make model-check`` compares the model with the resonator over the whole range.
+
 Over mismatch
 ~~~~~~~~~~~~~
 

@@ -2,8 +2,8 @@
 
 The model is fitted from the block benches (see onsetquad.frequency) and chooses the code nearest
 2.00 MHz. Its Verilog-A loop runs one transient at that code, and the whole circuit runs that code
-and both neighbours. The resonator bench, the two VDBAs in their loop with damping, AGC, comparators
-and wire loads, runs once at the code to give the fit's own error."""
+and both neighbours. The model against the resonator bench over the whole range is `make
+model-check`, outside the sign-off."""
 
 import json
 import sys
@@ -14,16 +14,6 @@ from onsetquad.spice import STDCELL_SPICE, Environment
 
 TARGET = frequency.TARGET
 TRIM_STOP = "20u"
-RESONATOR_RUN = ("16u", "5u")
-
-
-def resonator(environment, code):
-    """Frequency and amplitude at which the resonator bench settles at a code."""
-    tstop, window = RESONATOR_RUN
-    figures = environment.run(environment.deck(
-        "resonator", f"trim_resonator{code}", {"code": code, "tstop": tstop, "window": window}))
-    frequency_mhz, amplitude_mv = post.need(figures, "f_osc_mhz", "amp_mv")
-    return frequency_mhz * 1e6, amplitude_mv * 1e-3
 
 
 def whole_circuit(environment, code):
@@ -58,10 +48,9 @@ def main():
     codes = [code - 1, code, code + 1]
     with ThreadPoolExecutor(max_workers=4) as pool:
         cells = pool.submit(logic_cells, environment)
-        check = pool.submit(resonator, environment, code)
         loop = pool.submit(frequency.verilog_a_loop, environment, model, code, "trim")
         results = dict(zip(codes, pool.map(lambda c: whole_circuit(environment, c), codes)))
-        cells_ua, (bench_hz, bench_amplitude), (loop_hz, _) = cells.result(), check.result(), loop.result()
+        cells_ua, (loop_hz, _) = cells.result(), loop.result()
     for figures in results.values():
         supply = figures["i_avdd_ua"] * environment.vdd + (figures["i_dvdd_ua"] + cells_ua) * environment.dvdd
         figures["power_mw"] = supply * 1e-3
@@ -70,15 +59,13 @@ def main():
     (environment.folder / "trim_model.json").write_text(json.dumps(
         {"parameters": model.parameters, "verilog_a": model.verilog_a(), "benches": benches,
          "code": code, "best": best, "model_mhz": {c: model.frequency(c) / 1e6 for c in codes},
-         "loop_mhz": loop_hz / 1e6, "bench_mhz": bench_hz / 1e6, "transistors": results}, indent=1))
+         "loop_mhz": loop_hz / 1e6, "transistors": results}, indent=1))
     post.print_figures({
         "code": code,
         "best_code": best,
         "freq_mhz": results[best]["freq_mhz"],
         "model_mhz": loop_hz / 1e6,
         "model_error_pct": 100 * abs(loop_hz - measured) / measured,
-        "fit_error_pct": 100 * abs(loop_hz - bench_hz) / bench_hz,
-        "fit_amp_mv": bench_amplitude * 1e3,
         "thd_pct": max(results[best]["thd_w1_pct"], results[best]["thd_w2_pct"]),
         "power_mw": results[best]["power_mw"],
         "i_avdd_ua": results[best]["i_avdd_ua"],
