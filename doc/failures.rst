@@ -801,3 +801,10 @@ where it rises by 22 us, so that at least ten cycles follow clk_good at every co
 longer runs the resonator at its own code for fit_error_pct, a figure that no row judges
 (``make model-check`` compares the model with the resonator over the whole range). Together about 20
 CPU minutes.
+
+Not fixed yet. ``.ci/run`` in a fresh clone of commit ecdb10f, with both cuts, took 2515 s of wall
+time and 18049 s of CPU time: the runs were slower again (``osc`` at tt 545 s for its 27 us against
+463 s for 29 us at commit b41d89c, the trim at tt 864 against 730 s), so the cuts did not show. The
+sign-off needs to lose about a sixth of its CPU time to stay under 40 minutes when the machine runs
+at that speed. The largest parts are the 23 ``osc`` runs, the six tuning runs (the code-255 ones end
+the sign-off) and the nine whole-circuit runs of the trim.
