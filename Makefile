@@ -164,3 +164,16 @@ model-check: all deps
 model-mismatch: all deps
 	signoff sim signoff/onset_quad.toml model --corner tt --samples $(MISMATCH_SAMPLES) \
 		--out build/model-mismatch -j $(MODEL_JOBS) | tee build/model-mismatch.txt
+
+# a 27 C trim over temperature on transistors (outside CI): the model trims at 27 C, and the resonator
+# runs that code at tt at -40, 27 and 125 C; recorded in doc/drift.rst
+
+.PHONY: drift
+drift: all deps
+	@mkdir -p build/drift
+	signoff sim signoff/onset_quad.toml model --corner tt --samples 0 --out build/drift/model -j 1
+	signoff sim signoff/onset_quad.toml resonator --corner tt --at temp=-40,27,125 \
+		--at code=$$(python3 scripts/drift_table.py code build/drift/model) \
+		--at tstop=30u --at window=10u --out build/drift/transistors -j 3
+	python3 scripts/drift_table.py table build/drift/model build/drift/transistors > build/drift/table.md
+	cat build/drift/table.md
