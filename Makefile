@@ -164,3 +164,13 @@ model-check: all deps
 model-mismatch: all deps
 	signoff sim signoff/onset_quad.toml model --corner tt --samples $(MISMATCH_SAMPLES) \
 		--out build/model-mismatch -j $(MODEL_JOBS) | tee build/model-mismatch.txt
+
+# period jitter of ph0 at tt, an estimate from noise sources sized by .noise (outside CI), recorded in
+# doc/jitter.rst; the resonator bench's run gives the decks their header, cells and settled levels
+
+JITTER_SEED ?= 1
+
+.PHONY: jitter
+jitter: all deps
+	signoff sim signoff/onset_quad.toml resonator --corner tt --out build/jitter/resonator
+	python3 -m onsetquad.jitter build/jitter/resonator/spec/resonator/tt build/jitter/run --seed $(JITTER_SEED) -j 2
