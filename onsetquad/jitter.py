@@ -224,10 +224,10 @@ def rising_edges(path, vdd, start):
 
 def source_levels(values, sigma):
     """A source's successive levels in units of its sigma, one a step. Where the source is read as the
-    difference of two node voltages its last digits vary within a step, so levels are rounded to a
-    millionth of sigma."""
-    levels = np.round(np.asarray(values, dtype=float) / sigma, 6)
-    change = np.nonzero(np.diff(levels) != 0)[0]
+    difference of two node voltages its last digits vary within a step, so only a move of more than a
+    millionth of sigma starts a new level."""
+    levels = np.asarray(values, dtype=float) / sigma
+    change = np.nonzero(np.abs(np.diff(levels)) > 1e-6)[0]
     return levels[np.concatenate(([0], change + 1))]
 
 
@@ -277,11 +277,10 @@ class ResonatorRun(Environment):
         self.header.write_text("\n".join(lines[1:end]) + "\n")
         self.netlist = cells.resolve()
         shutil.copy(spiceinit, self.folder / ".spiceinit")
-        found = dict(re.findall(r"(?m)^\.param (vdd|dvdd)=(\S+)$", "\n".join(lines[:end])))
+        found = dict(re.findall(r"(?m)^\.param (vdd)=(\S+)$", "\n".join(lines[:end])))
         if "vdd" not in found:
             raise MeasurementError(f"{deck}: no .param vdd")
         self.vdd = float(found["vdd"])
-        self.dvdd = float(found.get("dvdd", "nan"))
         self.corner = lines[0].lstrip("* ").strip()
         self.figures = {}
         for name, value in re.findall(r"(?m)^(f_osc_mhz|amp_mv|vctrl_v)\s*=\s*(\S+)$", log.read_text()):
@@ -364,7 +363,7 @@ def check_seeds(run, found, seed):
         raise MeasurementError("two seeds gave the same record")
     full, alone = levels["seed_a"]["c0"], levels["seed_comparators"]["c0"]
     count = min(full.size, alone.size)
-    if not np.array_equal(full[:count], alone[:count]):
+    if not np.allclose(full[:count], alone[:count], rtol=0, atol=1e-6):
         raise MeasurementError("the comparator's noise changed when the other sources were set to zero")
     return count
 

@@ -200,3 +200,10 @@ def test_source_record_with_a_missing_column_fails(tmp_path):
     np.savetxt(path, rows[:, :-2], fmt="%.12e")
     with pytest.raises(MeasurementError):
         jitter.check_sources(path, params, stop)
+
+
+def test_source_levels_ignore_the_last_digits():
+    steps = np.repeat([0.0, 1.3, -0.4, -0.4 + 3e-6, 2.0], 4)
+    ripple = np.tile([0.0, 2e-13, -3e-13, 1e-13], 5)
+    levels = jitter.source_levels((steps + ripple) * 5e-4, 5e-4)
+    assert levels == pytest.approx([0.0, 1.3, -0.4, -0.4 + 3e-6, 2.0], abs=1e-9)
