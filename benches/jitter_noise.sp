@@ -1,4 +1,4 @@
-* jitter_noise: current noise at each z and the comparators' input noise, at the resonator's operating point
+* jitter_noise: current noise into each z and w and the comparators' input noise, at the resonator's operating point
 .param code=115
 .param vctrl_set=1.21
 .param z_start=1.0
@@ -40,8 +40,8 @@ xvi vref_i w2 z1 w1 itail_i ibf_i pd avdd 0 vdba
 xvq w1 vref_q z2 w2 itail_q ibf_q pd avdd 0 vdba
 
 * Each z and w is held at its loop's level through a zero-volt sense, so that the current every block
-* sends into the node shows up across the sense's transresistance. rhold opens each hold for the first
-* operating point, where the loop itself sets the levels.
+* sends into the node shows up across the sense's transresistance. The rh resistors open the holds for
+* the first operating point, where the loop itself sets the levels.
 rhz1 z1 z1s 1e15
 vsz1 z1s z1h 0
 vhz1 z1h 0 dc {z_start} ac 1
@@ -100,13 +100,14 @@ cw_w2 w2 0 0.3p
 cw_vref vref 0 0.2p
 cw_vctrl vctrl 0 0.1p
 
+* KLU breaks .noise.
 .option sparse
 .control
 set num_threads=1
 set sqrnoise
 set filetype=ascii
 
-* the loop's own levels, then each z held there
+* the loop's own levels, then each z and w held there
 op
 let z1_v = v(z1)
 let z2_v = v(z2)
@@ -132,8 +133,8 @@ let latch_i_mv = (v(xci.b) - v(xci.a)) * 1e3
 let latch_q_mv = (v(xcq.b) - v(xcq.a)) * 1e3
 print iz1_na iz2_na iw1_na iw2_na latch_i_mv latch_q_mv
 
-* Each spectrum keeps every device's part (the summary count of 1), in A^2/Hz at the z and w senses and the
-* resistor probe, in V^2/Hz at each preamplifier's output.
+* Each spectrum keeps every device's part (the summary count of 1), in A^2/Hz at the z and w senses
+* and the resistor probe, in V^2/Hz at each preamplifier's output.
 noise v(iz1) vhz1 dec 10 100k 100meg 1
 setplot previous
 write jitter_noise_z1.raw

@@ -246,7 +246,8 @@ def check_sources(path, params, stop):
         levels = source_levels(values, sigma)[1:]
         steps = stop / STEP
         if not 0.99 * steps <= levels.size <= steps + 2:
-            raise MeasurementError(f"{path.name}: source {name} took {levels.size} levels in {steps:.0f} steps")
+            raise MeasurementError(f"{path.name}: source {name} took {levels.size} levels in {steps:.0f} "
+                                   "steps")
         ratio = float(np.std(levels))
         if abs(ratio - 1.0) > 4.0 / math.sqrt(2.0 * levels.size):
             raise MeasurementError(f"{path.name}: source {name} has {ratio:.4f} times the rms asked for")
@@ -306,7 +307,8 @@ def densities(run):
             found[sense] = density_at(sweep, fast, frequency)
             found[f"{sense}_slow"], found[f"{sense}_corner"] = lowpass_fit(sweep, slow, frequency)
         elif sense in COMPARATORS:
-            gain = density_at(sweep, spectra["output"], frequency) / density_at(sweep, spectra["input"], frequency)
+            output = density_at(sweep, spectra["output"], frequency)
+            gain = output / density_at(sweep, spectra["input"], frequency)
             own = sum(part for block, part in white.items() if block != LOWPASS_RESISTORS[sense])
             found[sense] = density_at(sweep, own, frequency) / gain
             found[f"{sense}_gain"] = math.sqrt(gain)
@@ -325,9 +327,11 @@ def source_params(found, parts, scale=1.0):
         params[f"sigma_{node}_slow"] = f"{on * step_sigma(found[node + '_slow'], STEP):.6g}"
         corner = found[f"{node}_corner"]
         params[f"tau_{node}"] = f"{1.0 / (2 * math.pi * corner) if math.isfinite(corner) else 1e-12:.6g}"
+    comparators = scale if "c" in parts else 0.0
+    resistors = scale if "lp" in parts else 0.0
     for comparator, resistor in (("c0", "lp1"), ("c1", "lp2")):
-        params[f"sigma_{comparator}"] = f"{(scale if 'c' in parts else 0.0) * step_sigma(found[comparator], STEP):.6g}"
-        params[f"sigma_{resistor}"] = f"{(scale if 'lp' in parts else 0.0) * step_sigma(found['lowpass'], STEP):.6g}"
+        params[f"sigma_{comparator}"] = f"{comparators * step_sigma(found[comparator], STEP):.6g}"
+        params[f"sigma_{resistor}"] = f"{resistors * step_sigma(found['lowpass'], STEP):.6g}"
     return params
 
 
