@@ -177,3 +177,13 @@ drift: all deps
 		--at tstop=30u --at window=10u --out build/drift/transistors -j 3
 	python3 scripts/drift_table.py table build/drift/model build/drift/transistors > build/drift/table.md
 	cat build/drift/table.md
+
+# period jitter of ph0 at tt, an estimate from noise sources sized by .noise (outside CI), recorded in
+# doc/jitter.rst; the resonator bench's run gives the decks their header, cells and settled levels
+
+JITTER_SEED ?= 1
+
+.PHONY: jitter
+jitter: all deps
+	signoff sim signoff/onset_quad.toml resonator --corner tt --out build/jitter/resonator
+	python3 -m onsetquad.jitter build/jitter/resonator/spec/resonator/tt build/jitter/run --seed $(JITTER_SEED) -j 2
