@@ -24,7 +24,7 @@ SEQUENCER_PORTS = ph_raw0 ph_raw1 ph_raw2 ph_raw3 pd ph0 ph1 ph2 ph3 clk_good
 
 .PHONY: sequencer
 sequencer: build/rtl/sequencer.vvp build/rtl/sequencer_cells.v build/rtl/sequencer_cells.sp \
-	build/rtl/sequencer_xspice.sp
+	build/rtl/sequencer_xspice.sp build/rtl/sequencer_awake_xspice.sp
 
 # d_cosim runs the control alone: it can't take back an event of a step that ngspice rejects,
 # so the gating ANDs, which switch on every edge, are XSPICE gates in circuits/sequencer_cosim.sp.
@@ -53,6 +53,15 @@ build/rtl/sequencer_cells.sp: build/rtl/sequencer_cells.json scripts/cells_to_sp
 build/rtl/sequencer_xspice.sp: build/rtl/sequencer_cells.json scripts/cells_to_xspice.py scripts/yosys_netlist.py $(STDCELL_LIB)
 	python3 scripts/cells_to_xspice.py $< $@ --top sequencer --liberty $(STDCELL_LIB) \
 		--inputs "ph_raw0 ph_raw1 ph_raw2 ph_raw3 pd" --outputs "ph0 ph1 ph2 ph3 clk_good"
+
+# the same gates starting where a wake-up leaves them (32 edges counted, clk_good high, every gate
+# open), for the benches that start the circuit near its settled oscillation
+SEQUENCER_AWAKE = control.count=32 control.clk_good=1 control.enable=15
+
+build/rtl/sequencer_awake_xspice.sp: build/rtl/sequencer_cells.json scripts/cells_to_xspice.py scripts/yosys_netlist.py $(STDCELL_LIB)
+	python3 scripts/cells_to_xspice.py $< $@ --top sequencer --liberty $(STDCELL_LIB) \
+		--inputs "ph_raw0 ph_raw1 ph_raw2 ph_raw3 pd" --outputs "ph0 ph1 ph2 ph3 clk_good" \
+		--state "$(SEQUENCER_AWAKE)"
 
 # Verilog-A models of the frequency against code, compiled by OpenVAF for ngspice
 

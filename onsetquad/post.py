@@ -3,7 +3,10 @@
 Run as `python3 -m onsetquad.post BENCH` in the project root after a deck has run; the record is
 BENCH.txt in $SIGNOFF_DIR, and osc writes the comparators' low-pass copies to lowpass_osc.txt beside
 it. Every figure is printed as `name = value`, and any record that cannot give
-a figure stops the script with an error, so that signoff counts the run as failed."""
+a figure stops the script with an error, so that signoff counts the run as failed.
+
+osc starts near its settled oscillation with the gates open, and its figures come from the last
+OSC_WINDOW of the record, at least ten cycles, in which clk_good must stay high."""
 
 import os
 import pathlib
@@ -15,6 +18,8 @@ from onsetquad import measure
 
 RELEASE = 1e-6
 TARGET_AMPLITUDE = 0.150
+# 11.7 cycles at 1.8 MHz, so that at least ten whole cycles of w1 lie inside
+OSC_WINDOW = 6.5e-6
 OSC_COLUMNS = ["w1", "w2", "vctrl", "ph0", "ph1", "ph2", "ph3", "clk_good", "i_avdd", "i_dvdd"]
 LOWPASS_COLUMNS = ["wlp1", "wlp2"]
 
@@ -32,11 +37,25 @@ def logic_levels():
 
 
 def clock_good_time(data):
+    """Time at which clk_good first stands high: its first rise, or the start of a record that
+    begins with it high."""
     low, high = logic_levels()
-    rises = measure.crossings(data["time"], data["clk_good"], 0.5 * (low + high))
+    level = 0.5 * (low + high)
+    if data["clk_good"][0] > level:
+        return float(data["time"][0])
+    rises = measure.crossings(data["time"], data["clk_good"], level)
     if rises.size == 0:
         raise measure.MeasurementError("clk_good never rises")
     return float(rises[0])
+
+
+def gates_open(data, start):
+    """Checks that clk_good is high from start to the end of the record."""
+    low, high = logic_levels()
+    if clock_good_time(data) > start:
+        raise measure.MeasurementError(f"clk_good is not high by {start * 1e6:.3g} us")
+    if np.min(window(data, start)["clk_good"]) < high:
+        raise measure.MeasurementError(f"clk_good falls after {start * 1e6:.3g} us")
 
 
 def phase_edges(data, start):
@@ -100,14 +119,15 @@ def osc():
     lowpass = record("lowpass_osc", LOWPASS_COLUMNS)
     if not np.array_equal(lowpass["time"], data["time"]):
         raise measure.MeasurementError("the low-pass record has other time points than osc.txt")
-    good = clock_good_time(data)
-    settle_from = max(good, data["time"][-1] - 10e-6)
+    settle_from = data["time"][-1] - OSC_WINDOW
+    if settle_from <= data["time"][0]:
+        raise measure.MeasurementError(f"the record is shorter than {OSC_WINDOW * 1e6:g} us")
+    gates_open(data, settle_from)
     figures = oscillation(data, settle_from)
     edges = phase_edges(data, settle_from)
     figures["quad_error_deg"] = measure.quadrature_error(edges)
     figures.update(phase_parts(window(data, settle_from), window(lowpass, settle_from), edges,
                                figures["freq_mhz"] * 1e6))
-    figures["t_good_us"] = (good - RELEASE) * 1e6
     print_figures(figures)
 
 
