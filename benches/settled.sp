@@ -1,13 +1,15 @@
 * settled start: the whole circuit released near its settled oscillation, for osc and tune
-* The deck sets amp_start (peak at w), vctrl_start (a guess), tfirst and tsecond (the two runs that
-* find the levels) and tlead (how long before a run's end its last three cycles start), and runs the
-* record itself once this file's control block has reset the circuit to start from those levels.
+* The deck sets amp_start (a guess of the peak at w), vctrl_start (a guess), amp_record (the record's
+* start amplitude against the AGC's own), tfirst and tsecond (the two runs that find the levels) and
+* tlead (how long before a run's end its last three cycles start), and runs the record itself once
+* this file's control block has reset the circuit to start from those levels.
 
 * levels that the .ic lines hold, found by the runs below
 .param start=0
 .param ic_z1=0 ic_z2=0 ic_wlp1=0 ic_wlp2=0 ic_k={vctrl_start}
 .param ic_vref=0 ic_pre=0 ic_vref_i=0 ic_vref_q=0 ic_vref_di=0 ic_vref_dq=0 ic_vref_a=0 rest_vref=0
 .csparam amp_start={amp_start}
+.csparam amp_record={amp_record}
 .csparam tfirst={tfirst}
 .csparam tsecond={tsecond}
 .csparam tlead={tlead}
@@ -57,13 +59,14 @@ alterparam rest_vref = $&level
 alterparam start = 1
 reset
 
-* two runs from those levels, each starting from the levels that the one before found
+* two runs, each starting from the levels that the one before found
 * vctrl leaves its guess within about 2 us, while the amplitude, held by the AGC's zero, moves on for
 * tens of us. Each run therefore takes vctrl's mean, which is where the loop neither grows nor decays at
-* the amplitude of the moment, and the record starts from it at amp_start. The second run, which starts
-* near that amplitude, takes vctrl again, because the neutral vctrl moves with the amplitude (by about
-* 0.03 mV a mV at tt). Every filter and low-pass copy starts where it stands as z2 crosses its mean
-* upwards, with its ripple scaled to the record's amplitude.
+* the amplitude of the moment. The second run starts at amp_start from that vctrl and settles to the
+* AGC's own amplitude within its length, and the record starts from its vctrl and its amplitude, times
+* amp_record. The first run's vctrl is not used for the record, because the neutral vctrl moves with
+* the amplitude (by about 0.03 mV a mV at tt, code 115). Every filter and low-pass copy starts where it
+* stands as z2 crosses its mean upwards, with its ripple scaled to the next amplitude.
 * Once settled, no mean current flows into vref's capacitors, so vref's mean is the divider's own
 * level, that of the resonator at rest. The start of a run kicks it about 1 mV down, and it comes back
 * with a time constant of about 4 us, carrying the resonator's levels with it, so the next run's levels
@@ -73,8 +76,14 @@ save v(xh.xdut.xagc.k) v(xh.xdut.xagc.ka) v(xh.xdut.xbias.pre)
 foreach node $filters
   save v(xh.xdut.$node)
 end
-foreach length $&tfirst $&tsecond
+foreach pass 1 2
+  if $pass = 1
+    set length = $&tfirst
+  else
+    set length = $&tsecond
+  end
   tran 1n $length 0 2n
+  let after = $length - tlead
   let miss = max(abs(v(xh.xdut.xagc.k)[0] - ic_k), abs(v(xh.xdut.xagc.ka)[0] - ic_k))
   foreach node $held
     let miss = max(miss, abs(v(xh.xdut.$node)[0] - ic_$node))
@@ -84,8 +93,8 @@ foreach length $&tfirst $&tsecond
     quit 1
   end
 
+  * levels over the last two whole cycles of w1, and the state as z2 crosses its mean upwards
   let level = ic_wlp1
-  let after = $length - tlead
   meas tran level_from when v(xh.xdut.w1)=level rise=1 td=$&after
   meas tran level_to when v(xh.xdut.w1)=level rise=3 td=$&after
   foreach node z1 z2 vctrl vref
@@ -93,13 +102,19 @@ foreach length $&tfirst $&tsecond
   end
   meas tran level_at when v(xh.xdut.z2)=mean_z2 rise=1 td=$&level_from
   meas tran peak_z1 find v(xh.xdut.z1) at=$&level_at
-  let scale = amp_start / (peak_z1 - mean_z1)
-  if scale < 0.5 or scale > 2
-    echo "error: z1 stands at $&peak_z1 V as z2 crosses its mean, not at the peak of an oscillation"
+  let amplitude = peak_z1 - mean_z1
+  if amplitude < 0.5 * amp_start or amplitude > 2 * amp_start
+    echo "error: z1 stands $&amplitude V from its mean as z2 crosses its own, not at an oscillation's peak"
     quit 1
   end
+  if $pass = 1
+    let target = amp_start
+  else
+    let target = amp_record * amplitude
+  end
+  let scale = target / amplitude
   let shift = rest_vref - mean_vref
-  let level = mean_z1 + shift + amp_start
+  let level = mean_z1 + shift + target
   alterparam ic_z1 = $&level
   let level = mean_z2 + shift
   alterparam ic_z2 = $&level
