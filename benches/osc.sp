@@ -12,10 +12,10 @@ xh avdd dvdd ph0 ph1 ph2 ph3 clk_good pd harness code={code} awake=1
 
 * start near the settled oscillation, released and with the sequencer's gates open
 .param amp_start={0.047*vdd}
-.param amp_record=1
+.param vctrl_offset=0
 .param vctrl_start={vdd*(0.355+0.00016*code)}
 .param tfirst=3.5u
-.param tsecond=2.7u
+.param tsecond=3.2u
 .param tlead=1.8u
 .include $ROOT/benches/settled.sp
 

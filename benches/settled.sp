@@ -1,15 +1,15 @@
 * settled start: the whole circuit released near its settled oscillation, for osc and tune
-* The deck sets amp_start (a guess of the peak at w), vctrl_start (a guess), amp_record (the record's
-* start amplitude against the AGC's own), tfirst and tsecond (the two runs that find the levels) and
-* tlead (how long before a run's end its last three cycles start), and runs the record itself once
-* this file's control block has reset the circuit to start from those levels.
+* The deck sets amp_start (a guess of the peak at w), vctrl_start (a guess), vctrl_offset (added to the
+* record's vctrl), tfirst and tsecond (the two runs that find the levels) and tlead (how long before a
+* run's end its last three cycles start), and runs the record itself once this file's control block
+* has reset the circuit to start from those levels.
 
 * levels that the .ic lines hold, found by the runs below
 .param start=0
 .param ic_z1=0 ic_z2=0 ic_wlp1=0 ic_wlp2=0 ic_k={vctrl_start}
 .param ic_vref=0 ic_pre=0 ic_vref_i=0 ic_vref_q=0 ic_vref_di=0 ic_vref_dq=0 ic_vref_a=0 rest_vref=0
 .csparam amp_start={amp_start}
-.csparam amp_record={amp_record}
+.csparam vctrl_offset={vctrl_offset}
 .csparam tfirst={tfirst}
 .csparam tsecond={tsecond}
 .csparam tlead={tlead}
@@ -63,10 +63,12 @@ reset
 * vctrl leaves its guess within about 2 us, while the amplitude, held by the AGC's zero, moves on for
 * tens of us. Each run therefore takes vctrl's mean, which is where the loop neither grows nor decays at
 * the amplitude of the moment. The second run starts at amp_start from that vctrl and settles to the
-* AGC's own amplitude within its length, and the record starts from its vctrl and its amplitude, times
-* amp_record. The first run's vctrl is not used for the record, because the neutral vctrl moves with
-* the amplitude (by about 0.03 mV a mV at tt, code 115). Every filter and low-pass copy starts where it
-* stands as z2 crosses its mean upwards, with its ripple scaled to the next amplitude.
+* AGC's own amplitude within its length, and the record starts from its vctrl and its amplitude. The
+* first run's vctrl is not used for the record, because the neutral vctrl moves with the amplitude (by
+* about 0.03 mV a mV at tt, code 115). A record that starts with vctrl on the growing side of neutral
+* (a negative vctrl_offset) holds the amplitude above the AGC's own by about as many mV, falling with
+* the AGC's zero. Every filter and low-pass copy starts where it stands as z2 crosses its mean upwards,
+* with its ripple scaled to the next amplitude.
 * Once settled, no mean current flows into vref's capacitors, so vref's mean is the divider's own
 * level, that of the resonator at rest. The start of a run kicks it about 1 mV down, and it comes back
 * with a time constant of about 4 us, carrying the resonator's levels with it, so the next run's levels
@@ -109,16 +111,18 @@ foreach pass 1 2
   end
   if $pass = 1
     let target = amp_start
+    let level = mean_vctrl
   else
-    let target = amp_record * amplitude
+    let target = amplitude
+    let level = mean_vctrl + vctrl_offset
   end
+  alterparam ic_k = $&level
   let scale = target / amplitude
   let shift = rest_vref - mean_vref
   let level = mean_z1 + shift + target
   alterparam ic_z1 = $&level
   let level = mean_z2 + shift
   alterparam ic_z2 = $&level
-  alterparam ic_k = $&mean_vctrl
   foreach node wlp1 wlp2 $filters
     meas tran mean_$node avg v(xh.xdut.$node) from=$&level_from to=$&level_to
     meas tran at_$node find v(xh.xdut.$node) at=$&level_at

@@ -3,9 +3,13 @@
 The model is fitted from the block benches (see onsetquad.frequency) and chooses the code nearest
 2.00 MHz. Its Verilog-A loop runs one transient at that code, and the whole circuit runs that code
 and both neighbours. The model against the resonator bench over the whole range is `make
-model-check`, outside the sign-off."""
+model-check`, outside the sign-off.
+
+Power is judged at tt alone, so the standard cells' current, which only the power figure takes, is
+simulated at tt alone, and the other corners print no power_mw."""
 
 import json
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -13,14 +17,14 @@ from onsetquad import frequency, measure, post
 from onsetquad.spice import STDCELL_SPICE, Environment
 
 TARGET = frequency.TARGET
-TRIM_STOP = "20u"
+POWER_CORNERS = ("tt",)
 
 
 def whole_circuit(environment, code):
-    """Figures of the whole circuit at a code. The run stops before clk_good, because the frequency,
-    amplitude, THD and supply current need only the settled sines; the figures take its last 6 us."""
+    """Figures of the whole circuit at a code, from the osc deck, which starts near the settled
+    oscillation; the figures take the last 6 us of its record."""
     name = f"trim_code{code}"
-    environment.run(environment.deck("osc", name, {"code": code, "tstop": TRIM_STOP}, record=True))
+    environment.run(environment.deck("osc", name, {"code": code}, record=True))
     data = measure.load_wrdata(environment.folder / f"{name}.txt", post.OSC_COLUMNS)
     time = data["time"]
     settle_from = time[-1] - 6e-6
@@ -46,34 +50,38 @@ def main():
     model, benches = frequency.fit(environment, tag="trim")
     code = model.best_code()
     codes = [code - 1, code, code + 1]
+    power = os.environ.get("SIGNOFF_CORNER", "tt") in POWER_CORNERS
     with ThreadPoolExecutor(max_workers=4) as pool:
-        cells = pool.submit(logic_cells, environment)
+        cells = pool.submit(logic_cells, environment) if power else None
         loop = pool.submit(frequency.verilog_a_loop, environment, model, code, "trim")
         results = dict(zip(codes, pool.map(lambda c: whole_circuit(environment, c), codes)))
-        cells_ua, (loop_hz, _) = cells.result(), loop.result()
-    for figures in results.values():
-        supply = figures["i_avdd_ua"] * environment.vdd + (figures["i_dvdd_ua"] + cells_ua) * environment.dvdd
-        figures["power_mw"] = supply * 1e-3
+        loop_hz, _ = loop.result()
+        cells_ua = cells.result() if power else None
+    if power:
+        for figures in results.values():
+            supply = figures["i_avdd_ua"] * environment.vdd + (figures["i_dvdd_ua"] + cells_ua) * environment.dvdd
+            figures["power_mw"] = supply * 1e-3
     best = min(codes, key=lambda c: abs(results[c]["freq_mhz"] - TARGET / 1e6))
     measured = results[code]["freq_mhz"] * 1e6
     (environment.folder / "trim_model.json").write_text(json.dumps(
         {"parameters": model.parameters, "verilog_a": model.verilog_a(), "benches": benches,
          "code": code, "best": best, "model_mhz": {c: model.frequency(c) / 1e6 for c in codes},
          "loop_mhz": loop_hz / 1e6, "transistors": results}, indent=1))
-    post.print_figures({
+    figures = {
         "code": code,
         "best_code": best,
         "freq_mhz": results[best]["freq_mhz"],
         "model_mhz": loop_hz / 1e6,
         "model_error_pct": 100 * abs(loop_hz - measured) / measured,
         "thd_pct": max(results[best]["thd_w1_pct"], results[best]["thd_w2_pct"]),
-        "power_mw": results[best]["power_mw"],
         "i_avdd_ua": results[best]["i_avdd_ua"],
         "i_dvdd_ua": results[best]["i_dvdd_ua"],
-        "cells_ua": cells_ua,
         "amp_mv": results[best]["amp_mv"],
         "sq_k": model.squarer["k"],
-    })
+    }
+    if power:
+        figures.update({"power_mw": results[best]["power_mw"], "cells_ua": cells_ua})
+    post.print_figures(figures)
 
 
 if __name__ == "__main__":

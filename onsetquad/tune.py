@@ -3,32 +3,61 @@
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
+import numpy as np
+
 from onsetquad import measure, post
 from onsetquad.spice import Environment
 
 CODES = {"top": 255, "bottom": 48}
-# At code 255 the amplitude overshoots at start-up and falls back with a time constant of about 5 us.
-# In the 30 us runs of the full sign-off run of 2026-12-25 it stood 7 to 10 mV higher over 14 to 24 us
-# than over 25 to 28 us at tt, slow and fast, with the frequency 0.03 to 0.05% lower. The 24 us run takes its
-# figures over 14 to 24 us, at that larger amplitude, which lowers both f_top and the headroom: they
-# err on the safe side, and the run costs a fifth less time on the sign-off's longest path.
-STOP = {"top": "24u", "bottom": "40u"}
-# the figures' window holds at least ten cycles at each code: 10 us at code 255 (over 40 cycles) and
-# 20 us at code 48 (over 11 cycles)
+# Each run starts near its settled oscillation (benches/settled.sp), and its record holds a little
+# settling and the figures' window: 10 us at code 255 (over 40 cycles) and 20 us at code 48 (over
+# 11 cycles). At code 255 the record starts with vctrl 2 mV on the growing side, which holds the
+# amplitude about 2 mV above the AGC's own, falling towards it over the window: f_top and the
+# headroom err on the safe side.
 SETTLED = {"top": 10e-6, "bottom": 20e-6}
+RUNS = {
+    "top": {"tstop": "12u", "amp_start": "{0.048*vdd}", "vctrl_offset": "-2m",
+            "tfirst": "3.5u", "tsecond": "2.7u", "tlead": "0.8u"},
+    "bottom": {"tstop": "22u", "amp_start": "{0.047*vdd}", "vctrl_offset": "0",
+               "tfirst": "7u", "tsecond": "6.5u", "tlead": "5.1u"},
+}
+# largest rise of the code-255 amplitude over its window, against the cycle-to-cycle noise of about
+# 0.05 mV, before the figures count as taken from below the settled amplitude
+RISE_LIMIT = 0.2e-3
+
 # the code-48 run's truncation tolerance, tighter than ngspice's default of 7 (failure notes)
 TRTOL = {"top": "7", "bottom": "0.3"}
 
 
+def amplitude_fall(data, start):
+    """Fall of w1's amplitude over the window from start: the mean of its first ten whole cycles less
+    that of its last ten."""
+    late = post.window(data, start)
+    _, values = measure.cycle_amplitudes(late["time"], late["w1"])
+    if values.size < 20:
+        raise measure.MeasurementError(f"{values.size} whole cycles in the window, 20 needed")
+    return float(np.mean(values[:10]) - np.mean(values[-10:]))
+
+
+def from_above(data, start):
+    """The amplitude's fall over the window, which must not be a rise beyond the noise."""
+    fall = amplitude_fall(data, start)
+    if fall < -RISE_LIMIT:
+        raise measure.MeasurementError(f"the amplitude rises by {-fall * 1e3:.2f} mV over the window, so the "
+                                       "figures lie below the settled state")
+    return fall
+
+
 def run_code(environment, label):
     name = f"tune_{label}"
-    figures = environment.run(environment.deck("tune", name, {"code": CODES[label], "tstop": STOP[label]},
+    figures = environment.run(environment.deck("tune", name, {"code": CODES[label], **RUNS[label]},
                                                record=True, options={"trtol": TRTOL[label]}))
     data = measure.load_wrdata(environment.folder / f"{name}.txt", ["w1", "w2", "vctrl"])
-    found = post.oscillation(data, data["time"][-1] - SETTLED[label])
+    start = data["time"][-1] - SETTLED[label]
+    found = post.oscillation(data, start)
     headroom, tail, pair, mirror, clamps = post.need(
         figures, "headroom_mv", "headroom_tail_mv", "headroom_pair_mv", "headroom_mirror_mv", "clamp_distance_mv")
-    return {
+    result = {
         f"f_{label}_mhz": found["freq_mhz"],
         f"amp_{label}_mv": found["amp_mv"],
         f"vctrl_{label}_v": found["vctrl_v"],
@@ -38,6 +67,9 @@ def run_code(environment, label):
         f"headroom_pair_{label}_mv": pair,
         f"headroom_mirror_{label}_mv": mirror,
     }
+    if label == "top":
+        result["amp_fall_top_mv"] = from_above(data, start) * 1e3
+    return result
 
 
 def main():
