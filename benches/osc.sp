@@ -11,11 +11,14 @@ vdvdd dvdd 0 {dvdd}
 xh avdd dvdd ph0 ph1 ph2 ph3 clk_good pd harness code={code} awake=1
 
 * start near the settled oscillation, released and with the sequencer's gates open
+* The AGC sets about 4.7% of avdd, and vctrl's guess is the one that the model's loop search starts
+* from; a guess 50 mV off moved amp_mv by 0.12 mV and quad_error_deg by 0.003 degree at tt.
 .param amp_start={0.047*vdd}
 .param vctrl_offset=0
 .param vctrl_start={vdd*(0.355+0.00016*code)}
 .param tfirst=3.5u
 .param tsecond=3.2u
+.param level_cycles=2
 .param tlead=1.8u
 .include $ROOT/benches/settled.sp
 
@@ -24,7 +27,7 @@ xh avdd dvdd ph0 ph1 ph2 ph3 clk_good pd harness code={code} awake=1
 * less than half the time.
 .option method=gear reltol=1e-3
 .control
-* the record, from the levels of the first run
+* the record, from the levels that the two runs found
 save v(xh.xdut.w1) v(xh.xdut.w2) v(xh.xdut.vctrl) v(ph0) v(ph1) v(ph2) v(ph3) v(clk_good) i(vavdd) i(vdvdd)
 save v(xh.xdut.wlp1) v(xh.xdut.wlp2) v(xh.xdut.z1) v(xh.xdut.z2) v(xh.xdut.xagc.k) v(xh.xdut.xagc.ka)
 save v(xh.xdut.vref) v(xh.xdut.xbias.pre) v(xh.xdut.vref_i) v(xh.xdut.vref_q) v(xh.xdut.vref_di) v(xh.xdut.vref_dq) v(xh.xdut.vref_a)

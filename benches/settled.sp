@@ -1,8 +1,9 @@
 * settled start: the whole circuit released near its settled oscillation, for osc and tune
 * The deck sets amp_start (a guess of the peak at w), vctrl_start (a guess), vctrl_offset (added to the
-* record's vctrl), tfirst and tsecond (the two runs that find the levels) and tlead (how long before a
-* run's end its last three cycles start), and runs the record itself once this file's control block
-* has reset the circuit to start from those levels.
+* record's vctrl), tfirst and tsecond (the two runs that find the levels), level_cycles (the whole
+* cycles of w1 that a run's levels are taken over) and tlead (how long before a run's end those cycles
+* may start), and runs the record itself once this file's control block has reset the circuit to
+* start from those levels.
 
 * levels that the .ic lines hold, found by the runs below
 .param start=0
@@ -13,6 +14,7 @@
 .csparam tfirst={tfirst}
 .csparam tsecond={tsecond}
 .csparam tlead={tlead}
+.csparam level_cycles={level_cycles}
 .csparam rest_vref={rest_vref}
 .csparam ic_z1={ic_z1}
 .csparam ic_z2={ic_z2}
@@ -62,8 +64,9 @@ reset
 * two runs, each starting from the levels that the one before found
 * vctrl leaves its guess within about 2 us, while the amplitude, held by the AGC's zero, moves on for
 * tens of us. Each run therefore takes vctrl's mean, which is where the loop neither grows nor decays at
-* the amplitude of the moment. The second run starts at amp_start from that vctrl and settles to the
-* AGC's own amplitude within its length, and the record starts from its vctrl and its amplitude. The
+* the amplitude of the moment. Both runs start at amp_start, the second from the first one's vctrl, and
+* the second settles to the AGC's own amplitude within its length. The record starts from the second
+* run's vctrl and amplitude. The
 * first run's vctrl is not used for the record, because the neutral vctrl moves with the amplitude (by
 * about 0.03 mV a mV at tt, code 115). A record that starts with vctrl on the growing side of neutral
 * (a negative vctrl_offset) holds the amplitude above the AGC's own by about as many mV, falling with
@@ -95,10 +98,11 @@ foreach pass 1 2
     quit 1
   end
 
-  * levels over the last two whole cycles of w1, and the state as z2 crosses its mean upwards
+  * levels over the last whole cycles of w1, and the state as z2 crosses its mean upwards
   let level = ic_wlp1
+  let last = level_cycles + 1
   meas tran level_from when v(xh.xdut.w1)=level rise=1 td=$&after
-  meas tran level_to when v(xh.xdut.w1)=level rise=3 td=$&after
+  meas tran level_to when v(xh.xdut.w1)=level rise=$&last td=$&after
   foreach node z1 z2 vctrl vref
     meas tran mean_$node avg v(xh.xdut.$node) from=$&level_from to=$&level_to
   end

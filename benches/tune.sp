@@ -18,8 +18,9 @@ xh avdd dvdd ph0 ph1 ph2 ph3 clk_good pd harness code={code} awake=1
 .param vctrl_offset=0
 .param vctrl_start={vdd*(0.355+0.00016*code)}
 .param tfirst=3.5u
-.param tsecond=2u
-.param tlead=1.7u
+.param tsecond=3.2u
+.param level_cycles=2
+.param tlead=1.8u
 .include $ROOT/benches/settled.sp
 
 * clamp levels of vctrl: two spare agc blocks, one with no amplitude and one far above the set point,
