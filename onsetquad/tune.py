@@ -12,9 +12,9 @@ CODES = {"top": 255, "bottom": 48}
 # Each run starts near its settled oscillation (benches/settled.sp), and its record holds a little
 # settling and the figures' window: 10 us at code 255 (over 40 cycles) and 20 us at code 48 (over
 # 11 cycles). At code 255 the record starts with vctrl 3 mV on the growing side of the second run's
-# mean, which in runs at tt, slow and fast stood within 1.4 mV above and 9 mV below the record's
-# own, so that the amplitude stands above the AGC's own and falls towards it over the window: f_top
-# and the headroom err on the safe side.
+# mean, which in runs at tt, slow and fast stood from 1.2 mV above to 5 mV below the record's own,
+# so that the amplitude stands above the AGC's own and falls towards it over the window: f_top and
+# the headroom err on the safe side.
 SETTLED = {"top": 10e-6, "bottom": 20e-6}
 RUNS = {
     "top": {"tstop": "11.5u", "amp_start": "{0.048*vdd}", "vctrl_offset": "-3m",
@@ -22,8 +22,8 @@ RUNS = {
     "bottom": {"tstop": "22u", "amp_start": "{0.047*vdd}", "vctrl_offset": "0",
                "tfirst": "5u", "tsecond": "4.5u", "level_cycles": "1", "tlead": "3.4u"},
 }
-# largest rise of the code-255 amplitude over its window, against the cycle-to-cycle noise of about
-# 0.05 mV, before the figures count as taken from below the settled amplitude
+# largest rise of the code-255 amplitude over its window before the figures count as taken from
+# below the settled amplitude, four times the cycle-to-cycle scatter of a settled record
 RISE_LIMIT = 0.2e-3
 
 # the code-48 run's truncation tolerance, tighter than ngspice's default of 7 (failure notes)
