@@ -16,9 +16,12 @@ xrail pd pd_a ph0 ph1 ph2 ph3 clk_good pd_seq dvdd dvdd_sw 0 logic_rail
 
 * comparator outputs at avdd level
 * In power-down each comparator holds out low and outb high, so that every down-shifter comes up on the
-* rail in a defined state. They start 0.5 us after the release at 2 MHz in quadrature, with 3 ns edges
-* through the comparators' output resistance.
-.param period=500n
+* rail in a defined state. They start 0.5 us after the release in quadrature, with 3 ns edges through
+* the comparators' output resistance, at 4.4 MHz, the top of the tuning range, where the gates have the
+* least time and the count ends soonest. The trim runs this deck at 2 MHz for the cells' current.
+.param period=227n
+.param tstop={2.5u+32*period}
+.csparam tstop={tstop}
 vc0 c0s 0 pulse(0 {vdd} {1.5u} 3n 3n {period/2-3n} {period})
 vc0b c0bs 0 pulse({vdd} 0 {1.5u} 3n 3n {period/2-3n} {period})
 vc1 c1s 0 pulse(0 {vdd} {1.5u+period/4} 3n 3n {period/2-3n} {period})
@@ -49,7 +52,7 @@ clg clk_good 0 15f
 .control
 set num_threads=1
 save pd dvdd pd_seq dvdd_sw ph_raw0 ph0 ph1 ph2 ph3 clk_good i(vdvdd) i(vcells)
-tran 1n 18.5u 0 2n
+tran 1n $&tstop 0 2n
 let half = 0.5 * v(dvdd)[0]
 let upper = 0.9 * v(dvdd)[0]
 
@@ -66,8 +69,8 @@ print rail_rise_ns reset_hold_ns reset_margin_ns t_good_us
 
 * dvdd current in power-down, and of the cells and the whole domain once running
 meas tran i_off avg i(vdvdd) from=0.5u to=0.95u
-meas tran i_cells avg i(vcells) from=t_good to=18.5u
-meas tran i_run avg i(vdvdd) from=t_good to=18.5u
+meas tran i_cells avg i(vcells) from=t_good to=$&tstop
+meas tran i_run avg i(vdvdd) from=t_good to=$&tstop
 let pd_dvdd_na = -i_off * 1e9
 let cells_ua = i_cells * 1e6
 let dvdd_ua = -i_run * 1e6

@@ -41,7 +41,7 @@ def logic_cells(environment):
     whole-circuit runs model the cells as XSPICE gates, which draw nothing."""
     if not STDCELL_SPICE.is_file():
         raise measure.MeasurementError(f"{STDCELL_SPICE} is missing")
-    figures = environment.run(environment.deck("logic", "trim_logic", includes=[STDCELL_SPICE]))
+    figures = environment.run(environment.deck("logic", "trim_logic", {"period": "500n"}, includes=[STDCELL_SPICE]))
     return post.need(figures, "cells_ua")[0]
 
 
