@@ -24,7 +24,7 @@ Vb6 b6 0 {vdd*(floor(code/64)-2*floor(code/128))}
 Vb7 b7 0 {vdd*(floor(code/128)-2*floor(code/256))}
 
 * bias chain
-xdac iref b0 b1 b2 b3 b4 b5 b6 b7 ib pd avdd 0 dac
+xdac iref b0 b1 b2 b3 b4 b5 b6 b7 ib iref_r pd avdd 0 dac
 xsq ib ia itail_i itail_q ibf_i ibf_q idamp_i idamp_q iref_rep ia_gate pd avdd 0 squarer
 xbias ia_gate iref_rep vref ibc_i ibc_q ibagc pd avdd 0 bias
 
@@ -50,7 +50,7 @@ Cdz z1 0 {cdz}
 * amplitude loop blocks
 xdi w1 vref_di vctrl z1 idamp_i pd avdd 0 damp
 xdq w2 vref_dq vctrl z2 idamp_q pd avdd 0 damp
-xagc w1 w2 vref_a ibagc vctrl pd avdd 0 agc
+xagc w1 w2 vref_a ibagc iref_r vctrl pd avdd 0 agc
 
 * comparators with their low-pass references, as the rest of the load on w
 xRlp1 w1 wlp1 0 rhigh w=0.5u l=100u b=0
@@ -81,6 +81,7 @@ Gdet 0 vctrl env 0 {kdet}
 Ik 0 nk 2.5u
 xMkb nk nk 0 0 sg13_hv_nmos w=8u l=4u
 xMks ibk nk 0 0 sg13_hv_nmos w=8u l=4u
+Ikr 0 irk 1.4815u
 Ek vrefk 0 vref 0 1
 Rk vrefk vrs 1k
 xRvk vrs vref_k 0 rhigh w=0.5u l=40u b=0
@@ -92,7 +93,7 @@ Rw2 w2i wk2 1k
 Cw_wk1 wk1 0 0.3p
 Cw_wk2 wk2 0 0.3p
 Vkh vkh 0 {vop}
-xkdet wk1 wk2 vref_k ibk vkh pd avdd 0 agc
+xkdet wk1 wk2 vref_k ibk irk vkh pd avdd 0 agc
 
 .control
 set num_threads=1

@@ -12,6 +12,8 @@ Rpd pdi pd 1k
 Iib 0 nb pwl(0 {awake*2.5u} 1u {awake*2.5u} 1.5u 2.5u)
 xMb nb nb 0 0 sg13_hv_nmos w=8u l=4u
 xMs ib nb 0 0 sg13_hv_nmos w=8u l=4u
+* the DAC's unscaled copy of iref for the set point, 32/108 of 5 uA
+Iir 0 ir pwl(0 {awake*1.4815u} 1u {awake*1.4815u} 1.5u 1.4815u)
 
 * vref at the bias block's level, through the top level's own filter, so that the detector's gate kick
 * is seen as in the circuit
@@ -28,7 +30,7 @@ Rw2 w2i w2 1k
 Cw_w1 w1 0 0.3p
 Cw_w2 w2 0 0.3p
 
-xdut w1 w2 vref ib vctrl pd avdd 0 agc
+xdut w1 w2 vref ib ir vctrl pd avdd 0 agc
 
 * vctrl load, both damping blocks and the top level's wire
 Idb 0 nd pwl(0 {awake*12.8u} 1u {awake*12.8u} 1.5u 12.8u)

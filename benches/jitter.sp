@@ -47,7 +47,7 @@ vb6 b6 0 {vdd*(floor(code/64)-2*floor(code/128))}
 vb7 b7 0 {vdd*(floor(code/128)-2*floor(code/256))}
 
 * bias chain
-xdac iref b0 b1 b2 b3 b4 b5 b6 b7 ib pd avdd 0 dac
+xdac iref b0 b1 b2 b3 b4 b5 b6 b7 ib iref_r pd avdd 0 dac
 xsq ib ia itail_i itail_q ibf_i ibf_q idamp_i idamp_q iref_rep ia_gate pd avdd 0 squarer
 xbias ia_gate iref_rep vref ibc_i ibc_q ibagc pd avdd 0 bias
 
@@ -68,7 +68,7 @@ xrva vref vref_a 0 rhigh w=0.5u l=40u b=0
 xcva vref_a 0 cap_cmim w=28u l=28u
 xdi w1 vref_di vctrl z1 idamp_i pd avdd 0 damp
 xdq w2 vref_dq vctrl z2 idamp_q pd avdd 0 damp
-xagc w1 w2 vref_a ibagc vctrl pd avdd 0 agc
+xagc w1 w2 vref_a ibagc iref_r vctrl pd avdd 0 agc
 
 * comparators on w with their low-pass copies, loaded as by the down-shifters
 xrlp1 w1 wlp1 0 rhigh w=0.5u l=100u b=0

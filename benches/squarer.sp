@@ -21,7 +21,8 @@ vb5 b5 0 0
 vb6 b6 0 0
 vb7 b7 0 0
 
-xdac iref b0 b1 b2 b3 b4 b5 b6 b7 ibdac pd avdd 0 dac
+xdac iref b0 b1 b2 b3 b4 b5 b6 b7 ibdac iref_r pd avdd 0 dac
+viref_r iref_r 0 0.9
 vib ibdac ibsq 0
 xsq ibsq ia itail_i itail_q ibf_i ibf_q idamp_i idamp_q iref_rep ia_gate pd avdd 0 squarer
 

@@ -14,7 +14,7 @@ xh avdd dvdd ph0 ph1 ph2 ph3 clk_good pd harness code={code} awake=1
 
 * start near the settled oscillation, with the first run's length and the amplitude set by the tune
 * command
-.param amp_start={0.047*vdd}
+.param amp_start=0.15
 .param vctrl_offset=0
 .param vctrl_start={vdd*(0.355+0.00016*code)}
 .param tfirst=3.5u
@@ -31,8 +31,10 @@ iagc_c 0 nagc_c 5u
 xmagc_c nagc_c nagc_c 0 0 sg13_hv_nmos w=4u l=4u
 xmlo_c ib_lo nagc_c 0 0 sg13_hv_nmos w=2u l=4u
 xmhi_c ib_hi nagc_c 0 0 sg13_hv_nmos w=2u l=4u
-xclo vref_c vref_c vref_c ib_lo clamp_lo 0 avdd 0 agc
-xchi vbig_c vbig_c vref_c ib_hi clamp_hi 0 avdd 0 agc
+iir_lo 0 ir_lo 1.4815u
+iir_hi 0 ir_hi 1.4815u
+xclo vref_c vref_c vref_c ib_lo ir_lo clamp_lo 0 avdd 0 agc
+xchi vbig_c vbig_c vref_c ib_hi ir_hi clamp_hi 0 avdd 0 agc
 
 * saturation voltages of both VDBAs from replicas
 .include $ROOT/benches/vdba_margin.sp

@@ -27,7 +27,7 @@ vb6 b6 0 {vdd*(floor(code/64)-2*floor(code/128))}
 vb7 b7 0 {vdd*(floor(code/128)-2*floor(code/256))}
 
 * bias chain as in the top level, and a second one for the loads' own biases
-xdac iref b0 b1 b2 b3 b4 b5 b6 b7 ib pd avdd 0 dac
+xdac iref b0 b1 b2 b3 b4 b5 b6 b7 ib iref_r pd avdd 0 dac
 xsq ib ia itail_sq itail_q ibf_i ibf_q idamp_i idamp_q iref_rep ia_gate pd avdd 0 squarer
 xbias ia_gate iref_rep vref ibc_i ibc_q ibagc pd avdd 0 bias
 vit itail_i itail_sq 0
@@ -37,7 +37,8 @@ xnrefo2 iref2 nref2 0 0 sg13_hv_nmos w=10u l=5u
 iasrc2 avdd na_2 10u
 xna2 na_2 na_2 0 0 sg13_hv_nmos w=10u l=5u
 xnao2 ia2 na_2 0 0 sg13_hv_nmos w=10u l=5u
-xdac2 iref2 b0 b1 b2 b3 b4 b5 b6 b7 ib2 pd avdd 0 dac
+xdac2 iref2 b0 b1 b2 b3 b4 b5 b6 b7 ib2 iref_r2 pd avdd 0 dac
+viref_r2 iref_r2 0 0.9
 xsq2 ib2 ia2 itail_i2 itail_q2 ibf_i2 ibf_q2 idamp_i2 idamp_q2 iref_rep2 ia_gate2 pd avdd 0 squarer
 xbias2 ia_gate2 iref_rep2 vref2 ibc_i2 ibc_q2 ibagc2 pd avdd 0 bias
 xld2i idamp_i2 idamp_i2 avdd avdd sg13_hv_pmos w=48u l=4u
@@ -92,7 +93,7 @@ xli w1 vref_lq zl1 wl1 itail_q2 ibf_q2 pd avdd 0 vdba
 vzl1 zl1 0 dc 1.0
 xlq vref_li w2 zl2 wl2 itail_i2 ibf_i2 pd avdd 0 vdba
 vzl2 zl2 0 dc 1.0
-xagc w1 w2 vref_a ibagc vagc pd avdd 0 agc
+xagc w1 w2 vref_a ibagc iref_r vagc pd avdd 0 agc
 vagc vagc 0 {vdd/3}
 xrlp1 w1 wlp1 0 rhigh w=0.5u l=100u b=0
 xclp1 wlp1 0 cap_cmim w=40u l=40u

@@ -23,7 +23,8 @@ vb6 b6 0 {vdd*(floor(code/64)-2*floor(code/128))}
 vb7 b7 0 {vdd*(floor(code/128)-2*floor(code/256))}
 
 * bias chain
-xdac iref b0 b1 b2 b3 b4 b5 b6 b7 ib pd avdd 0 dac
+xdac iref b0 b1 b2 b3 b4 b5 b6 b7 ib iref_r pd avdd 0 dac
+viref_r iref_r 0 0.9
 xsq ib ia itail_i itail_q ibf_i ibf_q idamp_i idamp_q iref_rep ia_gate pd avdd 0 squarer
 xbias ia_gate iref_rep vref ibc_i ibc_q ibagc pd avdd 0 bias
 xlq itail_q itail_q avdd avdd sg13_hv_pmos w=80u l=2u ng=4

@@ -1,6 +1,6 @@
 * agc: quadrature detector against a replica at V_R, integrator with zero and ripple pole, clamp
 
-.subckt agc w1 w2 vref ib vctrl pd avdd vss
+.subckt agc w1 w2 vref ib iref_r vctrl pd avdd vss
 
 * local pd inverter
 xMpdp pdb pd avdd avdd sg13_hv_pmos w=1u l=0.5u         ; logic only, no static current
@@ -35,27 +35,36 @@ xM2b ym vref cs3 cs3 sg13_hv_pmos w=3u l=3u
 xM2c ym w2 cs4 cs4 sg13_hv_pmos w=3u l=3u
 xM2d xd vref cs4 cs4 sg13_hv_pmos w=30u l=3u
 
-* replica cells, one at V_R and one at zero input
+* replica cells, one at V_R above vref and one at zero input (vref itself)
 * Two quadrature cells at amplitude A give close to the same y as one cell at a DC input A and one at
 * zero, whatever the curvature, so the set amplitude follows V_R alone.
 xM3a xd vrh cs5 cs5 sg13_hv_pmos w=30u l=3u
-xM3b yr vrl cs5 cs5 sg13_hv_pmos w=3u l=3u
+xM3b yr vref cs5 cs5 sg13_hv_pmos w=3u l=3u
 xM3c yr vrh cs6 cs6 sg13_hv_pmos w=3u l=3u
-xM3d xd vrl cs6 cs6 sg13_hv_pmos w=30u l=3u
+xM3d xd vref cs6 cs6 sg13_hv_pmos w=30u l=3u
 
-xM4a xd vrl cs7 cs7 sg13_hv_pmos w=30u l=3u
-xM4b yr vrl cs7 cs7 sg13_hv_pmos w=3u l=3u
-xM4c yr vrl cs8 cs8 sg13_hv_pmos w=3u l=3u
-xM4d xd vrl cs8 cs8 sg13_hv_pmos w=30u l=3u
+xM4a xd vref cs7 cs7 sg13_hv_pmos w=30u l=3u
+xM4b yr vref cs7 cs7 sg13_hv_pmos w=3u l=3u
+xM4c yr vref cs8 cs8 sg13_hv_pmos w=3u l=3u
+xM4d xd vref cs8 cs8 sg13_hv_pmos w=30u l=3u
 
-* V_R divider, one rhigh strip
-* vrl sits near vref (0.487 avdd), vrh is V_R above it and vcp, a third of avdd, biases the cascodes.
-* V_R is 4.71% of avdd, 155 mV at 3.3 V, so that 3.0 V still sets at least 135 mV.
-xSr tr pd avdd avdd sg13_hv_pmos w=4u l=0.5u            ; opens the divider in power-down
-xRr1 tr vrh vss rhigh w=1u l=976u                       ; 2.9 Mohm in all, 1.1 uA at 3.3 V
-xRr2 vrh vrl vss rhigh w=1u l=98.8u                     ; 100 um2, 0.5% sigma of V_R
-xRr3 vrl vcp vss rhigh w=1u l=323u
-xRr4 vcp vss vss rhigh w=1u l=700u
+* V_R from an unmodulated copy of iref
+* I_r, 32/108 of iref from the DAC's reference diode, runs down one string: sourced into vrh, through
+* R_V to vref, through R_C to vcp, and sunk there. vref's filter carries only the mismatch of the source
+* and the sink, so V_R = I_r R_V follows neither avdd nor the code. R_V is rppd alone: its +170 ppm/K
+* holds V_R within 2% over -40 to 125 C, its +-10% between the bcs and wcs passives sets the corner
+* spread (about 137 to 163 mV), and a little rhigh for a flatter coefficient would widen that spread by
+* its own +-25%.
+xMid iref_r iref_r vss vss sg13_hv_nmos w=4u l=20u      ; receives I_r, 1.48 uA; 80 um2 for matching
+xMik vcp iref_r vss vss sg13_hv_nmos w=4u l=20u         ; sinks I_r at the foot of the string
+xMim pr iref_r vss vss sg13_hv_nmos w=4u l=20u          ; I_r into the PMOS diode
+xMip pr pr avdd avdd sg13_hv_pmos w=8u l=20u
+xMis vrh pr avdd avdd sg13_hv_pmos w=8u l=20u           ; sources I_r at the head of the string
+xRv vrh vref vss rppd w=0.5u l=200u                     ; 103 kohm, V_R = 151 mV at tt
+xRc vref vcp vss rppd w=0.5u l=657u                     ; 338 kohm, vcp 0.5 V below vref
+* vcp biases the cascodes 0.5 V below vref, as the third of avdd did at 3.3 V: each cell's drain then
+* sits about 0.35 V below its common source. At 0.28 V below vref the quadrature cells' drains came
+* within 0.12 V of their sources and the set point rose to 178 mV at tt.
 
 * cascodes
 * Every drain of the cells sits at vcp plus one V_SG, so the pairs split alike in the quadrature and the
@@ -99,12 +108,12 @@ xSjp ka pd k avdd sg13_hv_pmos w=4u l=0.5u
 * rhigh strip, and each clamp device has a replica of the same size at the same current, which takes
 * its threshold out of the clamp level. A window from threshold drops moved with the corner, closed to
 * 0.95 to 1.0 V at the fast corner and left the zero outside it.
-* The loop settles at up to 0.38 avdd at the fast corner, where a high clamp at 0.39 avdd with a 0.1 uA
-* replica leaked 8 nA from vctrl and lifted the set point by 5 mV. The high tap sits at 0.42 avdd and
-* its replica runs at 25 nA, which leaves under 1 nA there.
+* The loop settles at up to 0.38 avdd at the nominal code and higher at code 255, where the high clamp,
+* at 0.42 avdd, leaked about 25 nA from vctrl and lifted the set point. The high tap sits at 0.46 avdd
+* and its replica runs at 25 nA.
 xSd td pd avdd avdd sg13_hv_pmos w=2u l=0.5u            ; opens the divider in power-down
-xRd1 td th vss rhigh w=0.5u l=352u                      ; 1.65 Mohm in all, 2 uA at 3.3 V
-xRd2 th tl vss rhigh w=0.5u l=111u                      ; high tap near 0.42 avdd
+xRd1 td th vss rhigh w=0.5u l=328u                      ; 1.65 Mohm in all, 2 uA at 3.3 V
+xRd2 th tl vss rhigh w=0.5u l=135u                      ; high tap near 0.46 avdd
 xRd3 tl vss vss rhigh w=0.5u l=144u                     ; low tap near 0.24 avdd
 
 * replica currents, small against the divider so that the taps stay put
@@ -123,6 +132,8 @@ xMcl avdd gl vctrl vss sg13_hv_nmos w=16u l=4u
 
 * power-down
 xSib ib pdb avdd avdd sg13_hv_pmos w=1u l=0.5u
+xSir iref_r pd vss vss sg13_hv_nmos w=0.5u l=0.5u
+xSpr pr pdb avdd avdd sg13_hv_pmos w=1u l=0.5u
 xScs1 cs1 pd vss vss sg13_hv_nmos w=0.5u l=0.5u
 xScs2 cs2 pd vss vss sg13_hv_nmos w=0.5u l=0.5u
 xScs3 cs3 pd vss vss sg13_hv_nmos w=0.5u l=0.5u
@@ -147,5 +158,7 @@ Cw_ym ym vss 10f
 Cw_yr yr vss 10f
 Cw_xd xd vss 20f
 Cw_vctrl vctrl vss 20f
+Cw_vrh vrh vss 10f
+Cw_vcp vcp vss 10f
 
 .ends agc

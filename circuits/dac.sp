@@ -1,5 +1,5 @@
 * 8-bit binary-weighted PMOS current DAC
-.subckt dac iref b0 b1 b2 b3 b4 b5 b6 b7 ib pd avdd vss
+.subckt dac iref b0 b1 b2 b3 b4 b5 b6 b7 ib iref_r pd avdd vss
 
 * power-down inverter, minimum size because it only drives switch gates
 xinvp pdb pd avdd avdd sg13_hv_pmos w=2u l=0.5u
@@ -21,6 +21,11 @@ xs5 d5 g avdd avdd sg13_hv_pmos w=16u l=30u ng=32
 xs6 d6 g avdd avdd sg13_hv_pmos w=32u l=30u ng=64
 xs7 d7 g avdd avdd sg13_hv_pmos w=64u l=30u ng=128
 
+* unscaled copy of the reference for the AGC's set point
+* 32 unit fingers give 32/108 of iref, 1.48 uA, with no bit switch in its path, so V_R = I_r R sees
+* neither the code nor the supply. It adds 9% to the gate area on g.
+xsr iref_r g avdd avdd sg13_hv_pmos w=16u l=30u ng=32
+
 * bit switches, sized to drop under 20 mV at each bit current
 * An unselected source sits in triode at zero current, so it adds nothing to ib.
 xw0 d0 b0 ib vss sg13_hv_nmos w=1u l=0.5u
@@ -36,7 +41,7 @@ xw7 d7 b7 ib vss sg13_hv_nmos w=4u l=0.5u
 * The unit gates put about 10 pF on g, which iref alone would take 2.5 us to pull down to its level.
 * A cap emptied in power-down is joined to g at release, and the shared charge lands g a little below
 * its level, from where the diode settles it fast. It stays joined, with no static current either way.
-xcpre pre vss cap_cmim w=63u l=63u
+xcpre pre vss cap_cmim w=66u l=66u                      ; grown with the gate area that xsr adds
 xspre pre pd vss vss sg13_hv_nmos w=1u l=0.5u
 xsjn g pdb pre vss sg13_hv_nmos w=2u l=0.5u
 xsjp g pd pre avdd sg13_hv_pmos w=2u l=0.5u

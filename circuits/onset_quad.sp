@@ -14,7 +14,7 @@ xlsu_t6 trim6 b6 bb6 avdd dvdd vss ls_up
 xlsu_t7 trim7 b7 bb7 avdd dvdd vss ls_up
 
 * bias chain
-xdac iref b0 b1 b2 b3 b4 b5 b6 b7 ib pd_a avdd vss dac
+xdac iref b0 b1 b2 b3 b4 b5 b6 b7 ib iref_r pd_a avdd vss dac
 xsq ib ia itail_i itail_q ibf_i ibf_q idamp_i idamp_q iref_rep ia_gate pd_a avdd vss squarer
 xbias ia_gate iref_rep vref ibc_i ibc_q ibagc pd_a avdd vss bias
 
@@ -40,7 +40,7 @@ xrva vref vref_a vss rhigh w=0.5u l=40u b=0
 xcva vref_a vss cap_cmim w=28u l=28u
 xdi w1 vref_di vctrl z1 idamp_i pd_a avdd vss damp
 xdq w2 vref_dq vctrl z2 idamp_q pd_a avdd vss damp
-xagc w1 w2 vref_a ibagc vctrl pd_a avdd vss agc
+xagc w1 w2 vref_a ibagc iref_r vctrl pd_a avdd vss agc
 
 * comparator references: each w against its own low-pass copy
 xrlp1 w1 wlp1 vss rhigh w=0.5u l=100u b=0
