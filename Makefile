@@ -192,6 +192,13 @@ drift: all deps
 
 JITTER_SEED ?= 1
 
+# the settled start against a long run: osc and a 60 us run from power-down at tt (outside CI),
+# recorded in the failure notes
+.PHONY: osc-long
+osc-long: all deps
+	signoff sim signoff/onset_quad.toml osc osc_long --corner tt --samples 0 --out build/osc-long -j 2 \
+		| tee build/osc-long.txt
+
 .PHONY: jitter
 jitter: all deps
 	signoff sim signoff/onset_quad.toml resonator --corner tt --out build/jitter/resonator

@@ -103,18 +103,19 @@ stays in the pending list of the sign-off until the bench exists.
        of the cycle at code 255, although f(255) still rises past 4 MHz. The VDBA was resized for it
        (R6 and the failure notes), and the project row headroom_top now holds headroom_top_mv at
        least 0 at every corner. The model is fitted at codes 48, 115 and 255 (R14). At the
-       fast corner the amplitude at code 255 settles at about 191 mV, above the nominal code's 120 to
-       180 mV, with vctrl 241 mV inside the AGC's clamps (failure notes); f(255) and the headroom are
-       met there. In the run of .ci/run at commit 3c14bf4, f(255) is 4.35, 4.36 and 4.19 MHz and
+       fast corner the amplitude at code 255 settled at about 191 mV, above the nominal code's 120 to
+       180 mV, because the AGC's high clamp leaked into vctrl there (failure notes); with the high
+       tap at 0.46 avdd it settles at 145.0 mV (``tune`` at the fast corner, commit c008466). In the run of .ci/run at commit 3c14bf4, f(255) is 4.35, 4.36 and 4.19 MHz and
        headroom_top_mv 213, 40 and 376 mV at tt, slow and fast.
    * - R11
      - A replica of one detector cell at V_R cannot balance two quadrature cells, so the set point
        lands near 410 mV, or at sqrt(2) V_R with a doubled mirror.
      - breaks amplitude at every corner
      - The replica side carries two cells' zero-signal current, V_R comes from an avdd divider set
-       about 3% high, and the output mirrors have low-voltage cascodes.
-     - ``agc`` block bench (amp_set_mv at every corner, and at 3.0 and 3.6 V by ``signoff sim
-       --at``); ``osc`` amp_mv at every corner (row amplitude).
+       about 3% high, and the output mirrors have low-voltage cascodes. V_R has since moved to a copy
+       of iref across rppd (R22).
+     - ``agc`` block bench (project rows agc_set_point, agc_set_point_supply and
+       agc_set_point_samples); ``osc`` amp_mv at every corner (row amplitude).
    * - R12
      - The amplitude loop is type 2 with its zero and ripple pole 4.9 apart, and rhigh's temperature
        coefficient moves the zero, so the phase margin is 45, 42 and 31 degrees at tt, slow and fast;
@@ -174,6 +175,70 @@ stays in the pending list of the sign-off until the bench exists.
      - Detector cells and replica sized for matching.
      - Project row amplitude_samples: osc amp_mv within 120 to 180 mV in every one of the 20
        samples.
+
+Review of the modes beyond the specification
+--------------------------------------------
+
+A second review, before the tracking I_A and the spread spectrum are built, read the specification,
+the plan's section on the modes beyond it and the built circuits, by hand on the charge-based MOS
+equations. R18 to R20 belong to the modes and are covered by the tracking-I_A and spread-spectrum
+steps of the plan, which are not built yet. R21 and R22 are covered by what is built now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - R18
+     - Tracking I_A with a flat V_X does not cancel the drift: the S and 4S devices' V_GS difference
+       carries a weak-inversion term that grows with temperature, and the pair's compression changes
+       as its overdrive scales with 1 / mu, so f moves about -6% and +9% over -40 to 125 C. The
+       plan's formula also lacked the factor 2 of g_m = 2 sqrt(K I_D).
+     - breaks the tracking mode's drift budget
+     - V_X with a positive coefficient of about +700 ppm/K (rppd with some rsil), set from a block
+       bench of ia_gen driving one VDBA's g_m at -40, 27 and 125 C; formula corrected.
+     - The tracking-I_A step of the plan (not built yet): ia_gen's block bench at every corner at the
+       three temperatures, the model's drift in tracking mode, and the transistor drift run.
+   * - R19
+     - In tracking mode I_A falls to about 0.62 of its 27 C value at 125 C and by R_X squared at the
+       bcs passives, so the squarer's weak branch leaves its range at the top codes.
+     - breaks the square law and the top codes in tracking mode
+     - The range rule holds at the product of 125 C, bcs R_X and the spread's top level; the DAC's
+       scale stays and the 2 MHz code moves up, or I_A and the squarer are sized for it.
+     - The tracking-I_A step of the plan (not built yet): the squarer bench in tracking mode at the
+       fast corner, 125 C and the spread's top level, printing the weak branch's current.
+   * - R20
+     - A 0.25% step spread of 8% stepped at 32 kHz gives about 4.5 dB, not 12.5 dB, because the
+       modulation is faster than the 9 kHz resolution bandwidth.
+     - the spread mode misses its purpose
+     - A centre spread of about 10% in 0.625% steps at 32 kHz, judged from a model record of at least
+       1 ms through a sliding 9 kHz Gaussian filter, on against off.
+     - The spread-spectrum step of the plan (not built yet): the model bench at every corner,
+       printing the peak reduction at the fundamental.
+   * - R21
+     - The new modes' rows do not fit the sign-off time: the 23 whole-circuit osc runs alone took
+       about a third of the CPU time, and drift, supply, jitter and the tracking trim would add about
+       23 more whole-circuit transients.
+     - breaks the 40-minute CI limit
+     - osc, tune and trim start near the settled oscillation with the sequencer's count preset, and
+       wake keeps the start from power-down at every corner; drift, supply and jitter on transistors
+       are make targets with recorded results.
+     - CI's wall and CPU time, printed by .ci/run (failure notes, sign-off over 40 minutes, with the
+       CPU time of each bench before and after); ``make drift``, ``make supply`` and ``make jitter``,
+       recorded in doc/drift.rst, doc/supply.rst and doc/jitter.rst.
+   * - R22
+     - V_R followed avdd, so the amplitude did, and the pair's compression offset part of a larger
+       positive term of unknown source: +2.0% per volt at tt.
+     - breaks the supply-sensitivity budget of 0.5% per volt
+     - Split the parts by runs with one cause held; V_R = I_r R_V from an unscaled copy of iref across
+       rppd; then cut the positive term at its source.
+     - Project rows agc_set_point, agc_set_point_supply (3.0 and 3.6 V at every corner) and
+       agc_set_point_samples on the ``agc`` bench; ``make supply`` with its split, recorded in
+       doc/supply.rst, where the positive term's attempts and best figure stand.
 
 Block benches outside CI
 ------------------------

@@ -634,6 +634,26 @@ commit 3c14bf4 (24 us) vctrl settled at 1.51 V, 241 mV from the nearer clamp, wi
 24 us. The AGC now holds the amplitude at code 255, but above the 120 to 180 mV that the amplitude
 row asks at the nominal code; why its level rises with the code is not found yet.
 
+Cause found: the high clamp. Its tap at 0.42 avdd is 1.51 V at the fast corner, where the loop
+settles at code 255, and the clamp conducts about 25 nA at its tap, which the detector must
+outweigh with more amplitude. A scratch copy of the AGC's set-point deck at the fast corner (commit
+c008466's AGC), with vctrl held at 1.51 V, set 154.7 mV with the tap at 0.42 avdd and 141.2 mV with
+it at 0.46 avdd, against 140.0 mV at the damping's zero; driving the detector at 4.2 MHz in place of
+2 MHz added only 1.1 mV. The earlier runs at tt and slow, which also showed a rise, were taken while
+the amplitude still fell (see "Whole-circuit figures taken before the oscillation settled").
+
+Fix: the high tap sits at 0.46 avdd (commit c008466). The amplitude at codes 48, 115 and 255 is
+now 154.3, 153.3 and 153.1 mV at tt and 164.8, 162.1 and 161.4 mV at the slow corner (full sign-off
+run of commit c008466), and 143.0, 141.8 and 145.0 mV at the fast corner, where vctrl settles at
+1.508 V at code 255 (``tune`` run again at the fast corner with the first guess below, ``osc`` from
+the same sign-off run).
+
+In that sign-off run the tuning command's code-255 run at the fast corner stopped with "the
+amplitude rises by 5.25 mV over the window". Its finding runs started from a first guess of 4.8% of
+avdd, 173 mV at 3.6 V, where the AGC of the time settled there. That is 28 mV above the new set
+point near 145 mV, and the two short finding runs left the record below its settled amplitude. The first guess is now 150 mV at every code
+and corner, and the rerun gave a fall of -0.01 mV over the window.
+
 Sequencer's counter unknown after a reset that came without an edge
 -------------------------------------------------------------------
 
@@ -808,3 +828,38 @@ time and 18049 s of CPU time: the runs were slower again (``osc`` at tt 545 s fo
 sign-off needs to lose about a sixth of its CPU time to stay under 40 minutes when the machine runs
 at that speed. The largest parts are the 23 ``osc`` runs, the six tuning runs (the code-255 ones end
 the sign-off) and the nine whole-circuit runs of the trim.
+
+Whole-circuit figures taken before the oscillation settled
+----------------------------------------------------------
+
+Until commit 595e8cf, ``osc`` ran 27 to 29 us from a power-down release and took its figures over
+the cycles after clk_good. The amplitude, held by the AGC's zero, and the filtered copies of vref
+still moved there, most at the slow corner, where clk_good came last. The run of .ci/run at commit
+b41d89c gave a quadrature error of 0.57, 1.01 and 0.58 degree at tt, slow and fast, where runs
+started near the settled oscillation on the same circuit (branch of the sign-off time cut, merged in
+1f3a590, extracted core) gave 0.48, 0.57 and 0.57 degree. The same held for the trim, whose runs
+took their figures while the amplitude fell, and for the tuning bench's code-255 headroom, judged
+while the amplitude stood 7 to 10 mV above its settled value.
+
+Fix: ``osc``, ``tune`` and the trim start near the settled oscillation. Two short runs find vctrl,
+the resonator's levels and every filter's level, the record starts from them with the sequencer's
+counter preset, and its first 1.5 us are left out. Two details of that start mattered. A vctrl
+preset 20 mV from where the loop settles lingers for about 5.5 us through the AGC's zero, so the
+record takes the second finding run's mean vctrl. Filter copies preset to their mean without the
+ripple kicked vref by about 1.6 mV at the start, so each starts where it stands as z2 crosses its
+mean. ``wake`` keeps the start from power-down at every corner.
+
+``make osc-long`` compares the two at tt (commit c008466's circuit, extracted core): ``osc`` from
+its settled start gives 1.92466 MHz, 153.262 mV and 0.470 degree, and a 60 us run from power-down
+with its figures over the last 6.5 us gives 1.92470 MHz, 153.173 mV and 0.478 degree. THD of w2 is
+0.737% in both.
+
+AGC cascodes too close to the detector cells' sources
+------------------------------------------------------
+
+With V_R taken from a copy of iref (R22), the cascode bias vcp of the AGC first came from the same
+string, 0.28 V below vref. The ``agc`` bench at tt then set 177.7 mV with V_R at 149 mV: the
+cascodes' V_SG at their small currents is about 0.82 V, so the quadrature cells' drains sat only
+0.12 V below their common sources (0.17 V in the replica cells), and the cells split differently from
+the replica. With vcp 0.5 V below vref, as the third of avdd gave at 3.3 V, the drains sit about
+0.35 V below the sources and the bench sets 148.2 mV.

@@ -168,6 +168,44 @@ The same run put quad_error_deg at 3.68 degrees at mean plus 3 sigma, under the 
 the sigma of 0.86 degree is above the 0.7 degree that the budget allows. Nearly all of the spread is
 the comparators' threshold error. The integrators and the low-pass copies add about 0.15 degree.
 
+The sign-off's own 20 samples of ``osc`` at tt hold the same parts, so the split can be read from
+their records with ``python3 scripts/quadrature_split.py build/signoff/onset_quad/spec/osc``. The full
+sign-off run of commit c008466 (extracted core, the settled start, the AGC's V_R from a copy of iref)
+gave the following; the whole table of samples is printed by the script.
+
+.. list-table:: 20 samples at tt, extracted core, sign-off run of commit c008466
+   :header-rows: 1
+
+   * - part
+     - mean (deg)
+     - sigma (deg)
+   * - quad_error_deg
+     - 0.969
+     - 0.454
+   * - sines' spacing (sine_error_deg)
+     - 0.027
+     - 0.164
+   * - crossings (crossing_error_deg)
+     - 0.591
+     - 0.086
+   * - phases' delays (delay_error_deg)
+     - 0.749
+     - 0.391
+   * - I comparator duty error
+     - 0.201
+     - 0.617
+   * - Q comparator duty error
+     - -0.079
+     - 0.751
+   * - Q delay against I
+     - 0.107
+     - 0.245
+
+quad_error_deg is 2.33 degrees at mean plus 3 sigma, and its sigma of 0.45 degree is inside the
+0.7 degree budget. The comparators' duty errors are still the largest spread, and partly cancel in
+the quadrature error. ``make quadrature-split`` (10 samples, schematic) was not run again on this
+circuit.
+
 The comparator bench over 20 samples at tt gives the threshold error as cmp_offset_mv with a sigma of
 1.21 mV, against the budget of 1.2 mV. A sensitivity run on a scratch copy of the bench,
 with 1 mV in series with each gate in turn, splits the threshold-voltage mismatch at each edge into

@@ -17,9 +17,9 @@ CODES = {"top": 255, "bottom": 48}
 # the headroom err on the safe side.
 SETTLED = {"top": 10e-6, "bottom": 20e-6}
 RUNS = {
-    "top": {"tstop": "11.5u", "amp_start": "{0.048*vdd}", "vctrl_offset": "-3m",
+    "top": {"tstop": "11.5u", "amp_start": "0.15", "vctrl_offset": "-3m",
             "tfirst": "3u", "tsecond": "2.5u", "level_cycles": "2", "tlead": "0.8u"},
-    "bottom": {"tstop": "22u", "amp_start": "{0.047*vdd}", "vctrl_offset": "0",
+    "bottom": {"tstop": "22u", "amp_start": "0.15", "vctrl_offset": "0",
                "tfirst": "5u", "tsecond": "4.5u", "level_cycles": "1", "tlead": "3.4u"},
 }
 # largest rise of the code-255 amplitude over its window before the figures count as taken from
