@@ -35,7 +35,7 @@
      - 4.801
    * - squarer
      - sq_err115_pct
-     - 1.702
+     - 1.703
      - 2.137
      - 1.191
      - 1.191
@@ -65,16 +65,16 @@
      - 236.9
    * - vdba_gm
      - h_gain_i
-     - 0.9879
-     - 0.8445
-     - 1.289
+     - 0.9882
+     - 0.8444
+     - 1.288
      - 1.095
    * - vdba_gm
      - h_gain_q
-     - 0.9973
-     - 0.8513
-     - 1.29
-     - 1.105
+     - 0.9969
+     - 0.8514
+     - 1.291
+     - 1.106
    * - vdba_gm
      - f_osc_mhz
      - 1.985
@@ -107,40 +107,40 @@
      - 0.132
    * - agc
      - amp_set_mv
-     - 142.4
-     - 169.6
-     - 139.9
-     - 139.9
+     - 139.7
+     - 169.5
+     - 133.5
+     - 160.1
    * - agc
      - clamp_low_v
-     - 0.7259
-     - 0.8705
-     - 0.724
-     - 0.7446
+     - 0.7275
+     - 0.8709
+     - 0.7264
+     - 0.739
    * - agc
      - clamp_high_v
-     - 1.51
-     - 1.765
-     - 1.421
-     - 1.433
+     - 1.627
+     - 1.904
+     - 1.538
+     - 1.542
    * - agc
      - vctrl_release_v
-     - 0.9928
-     - 1.171
-     - 1.004
-     - 1.005
+     - 0.9699
+     - 1.122
+     - 0.9998
+     - 0.9994
    * - agc_loop
      - pm_deg
-     - 66.09
-     - 71.56
-     - 69.6
-     - 69.72
+     - 65.17
+     - 71.31
+     - 69.68
+     - 68.52
    * - agc_loop
      - xover_khz
-     - 95.18
-     - 118.3
-     - 273.9
-     - 267.3
+     - 95.46
+     - 118.8
+     - 261.5
+     - 303.2
    * - comparator
      - cmp_hyst_mv
      - 12.73
@@ -181,32 +181,32 @@
      - edges_to_good
      - 32
      - 32
-     - failed
+     - 32
      - 32
    * - logic
      - glitches_before_good
      - 0
      - 0
-     - failed
+     - 0
      - 0
    * - logic
      - reset_margin_ns
-     - 72.52
+     - 72.5
      - 160.6
-     - failed
+     - 107.8
      - 220.2
    * - logic
      - rail_rise_ns
-     - 10
-     - 8.167
-     - failed
-     - 11.07
+     - 9.981
+     - 8.154
+     - 10.57
+     - 11.05
    * - pd
      - i_avdd_ua
-     - 0.03982
-     - 0.05094
-     - 0.004042
-     - 0.004042
+     - 0.0399
+     - 0.05125
+     - 0.00409
+     - 0.00409
    * - pd
      - i_dvdd_ua
      - 0.08607
@@ -215,60 +215,59 @@
      - 2.002e-05
    * - pd
      - i_total_ua
-     - 0.1259
-     - 0.1527
-     - 0.004062
-     - 0.004062
+     - 0.126
+     - 0.153
+     - 0.00411
+     - 0.00411
    * - dc
      - w1_offset_mv
-     - 6.375
-     - 10.04
-     - 593.6
+     - 6.382
+     - 10.06
+     - 561.5
      - failed
    * - dc
      - w2_offset_mv
-     - -4.817
-     - -7.126
-     - 455.9
+     - -4.824
+     - -7.131
+     - -221.6
      - failed
    * - dc
      - vref_v
-     - 1.447
-     - 1.812
-     - 1.394
+     - 1.448
+     - 1.813
+     - 1.416
      - failed
    * - wake
      - t_good_us
-     - 19.13
-     - 21.28
-     - 15.15
-     - 20.4
+     - 19.17
+     - 21.7
+     - 15.1
+     - 20.38
    * - wake
      - freq_error_pct
-     - 0.0372
-     - 0.04538
-     - 0.09326
-     - 0.04788
+     - 0.03655
+     - 0.04015
+     - 0.08396
+     - 0.04607
    * - wake
      - amp_settle_us
-     - 13.61
-     - 12.02
-     - 8.274
-     - 7.394
+     - 13.65
+     - 11.78
+     - 8.239
+     - 6.198
    * - wake
      - amp_final_mv
-     - 145.2
-     - 170.9
-     - 140.1
-     - 140.6
+     - 142
+     - 174.2
+     - 135.4
+     - 162.8
    * - wake
      - f_settled_mhz
-     - 1.823
-     - 1.519
-     - 2.344
-     - 1.931
+     - 1.825
+     - 1.518
+     - 2.348
+     - 1.914
 
 Runs that failed:
 
-- logic at ss_bcs: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.1184e-06, timestep = 2.5e-21: trouble with node "pd", tran simulation(s) aborted and 1 more; see build/crossings/sim/spec/logic/ss_bcs/run.log
 - dc at ss_cold: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/crossings/sim/spec/dc/ss_cold/run.log

@@ -863,3 +863,33 @@ cascodes' V_SG at their small currents is about 0.82 V, so the quadrature cells'
 0.12 V below their common sources (0.17 V in the replica cells), and the cells split differently from
 the replica. With vcp 0.5 V below vref, as the third of avdd gave at 3.3 V, the drains sit about
 0.35 V below the sources and the bench sets 148.2 mV.
+
+Period jitter above its 100 ps budget
+-------------------------------------
+
+The estimate of ``make jitter`` at tt, code 115 (commit 955f304, extracted core) is 236.7 ps rms
+against the budget of 100 ps. The comparators' inputs give 79 ps, close to the 65 ps that the plan
+expected from their preamplifiers. The rest is the resonator's own: the currents at z (the VDBA
+pairs and mirrors, the damping blocks and vref's filters) give 174 ps, and the currents at w give
+146 ps, most of it the squarer's copy into each follower's bias, whose 46.8 pA/rtHz below 0.66 MHz
+reaches w as current noise. A hand estimate of the z part, S T / (4 C^2 A^2) over a period with 5.4 pF
+at z and 163 mV, gives 164 ps, so the resonator stores too little charge for its g_m's noise.
+
+Not fixed. Cutting the z part by half needs C A^2 four times larger, at the same frequency a larger
+g_m and tail, which moves power, the squarer's range and the drawn VDBA; the follower's bias can be
+filtered at its copy. Neither was tried, so no attempt is recorded yet, and the estimate was not run
+again after the AGC's V_R moved to a copy of iref.
+
+Model's loop search found no pole at code 48 in two of 200 samples
+------------------------------------------------------------------
+
+``make model-mismatch`` at commit c008466 (200 samples at tt) ran 198 samples, and two stopped with
+"the loop's natural frequency lies outside the swept band" in the first round of the ``loop_ac``
+search at code 48, which sweeps 0.4 to 2 times the frequency guessed from the squarer's tail. In
+sample 111, 1 / v(n_i) is smallest at the band's lower edge (0.33 MHz), where the other samples
+find the pole near 0.68 to 0.74 MHz. In sample 135, 1 / v(n_i) stays between 0.85 and 1.02 over the
+whole band, as if the loop had almost no gain, although that sample's squarer gives the usual tail
+at code 48 (0.96 uA at an I_B of 2.22 uA, against 1.02 uA in sample 1).
+
+Not fixed. The cause was not found, and the two samples were not run again. The 20 samples of the
+sign-off's own rows all fit.

@@ -335,8 +335,13 @@ samples").
 (``MODEL_JOBS=5``) finished 198 samples: every one monotonic, and step_max_pct from 0.950 to 1.286%
 (mean 1.077%, sigma 0.060%, so mean plus 3 sigma 1.26%), the largest in sample 9. Two samples
 stopped in the fit, because the search for the pair's overdrive did not reach below A / sqrt(2); it
-has been widened since, and the 200 samples were not run again (design failure notes, "Model fit
-stopped in two of 200 mismatch samples").
+has been widened since (design failure notes, "Model fit stopped in two of 200 mismatch samples").
+
+Its run at commit c008466 (``MODEL_JOBS=3``, the AGC's V_R from a copy of iref) finished 198 of the
+200 samples: every one monotonic, and step_max_pct from 0.950 to 1.305% (mean 1.072%, sigma 0.059%, so
+mean plus 3 sigma 1.25%), the largest in sample 198. Samples 111 and 135 stopped in the first round
+of the loop search at code 48, whose band held no pole (design failure notes, "Model's loop search
+found no pole at code 48 in two of 200 samples").
 
 ``make model-check`` runs the ``resonator`` bench 30 us long (10 us of window) at codes 48, 80,
 115, 140, 200 and 255 at every corner, against a model run at each corner. Its run (model at commit

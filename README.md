@@ -150,7 +150,12 @@ own layout rule check, and the sign-off of every configuration, with its wall an
 runs are make targets whose results are kept in doc/: `make crossings` runs the block benches and the
 wake-up of the whole circuit at the corner crossings (doc/crossings.rst), `make quadrature-split`
 splits the quadrature error over mismatch samples (doc/quadrature.rst), and the model's own sweeps
-are described in doc/model.rst. `make flow` routes the sequencer through the stock OpenROAD flow into
+are described in doc/model.rst. The figures that a buck controller's designer looks up after the
+frequency are make targets too: `make drift` runs a 27 C trim on transistors at -40, 27 and 125 C
+(doc/drift.rst), `make supply` the resonator at 3.0, 3.3 and 3.6 V with the split of its supply
+sensitivity (doc/supply.rst), and `make jitter` the estimate of the period jitter of ph0
+(doc/jitter.rst). `make osc-long` compares the settled start of `osc` with a 60 us run from
+power-down. `make flow` routes the sequencer through the stock OpenROAD flow into
 build/flow and prints its slack, violations and areas, and `make flow-png` redraws its picture.
 After a sign-off run, `make plots RUN="..."` redraws the datasheet's curves from its records and
 `make area` prints the area table.

@@ -129,6 +129,44 @@ error of each cycle against the settled frequency, and clk_good (dotted lines):
 
 ![wake-up](plot_wake.png)
 
+## Temperature, supply, amplitude over codes and jitter
+
+These figures are runs outside the sign-off, each named with its commit. None of them is a row of
+the specification.
+
+**Frequency over temperature.** A code trimmed at 27 C drifts with the pair's mobility, since I_A
+comes from the ia pin. `make drift` at commit c008466 trims code 119 with the model at tt and runs
+the resonator bench (the two VDBAs in their loop with damping, AGC and loads, extracted core) at that
+code:
+
+| temperature | -40 C | 27 C | 125 C | drift of the 27 C trim |
+|---|---|---|---|---|
+| resonator on transistors, MHz | 2.2788 | 1.9986 | 1.6748 | 16.20% |
+| Verilog-A model, MHz | 2.2876 | 2.0049 | 1.6795 | 16.23% |
+
+The model's drift row gives 16.2 to 16.7% over the three corners in the sign-off (table above).
+
+**Amplitude over codes.** The AGC sets V_R = I_r R_V from an unscaled copy of iref across rppd, so the
+amplitude follows rppd's corner (about -10% at the bcs passives and +10% at the wcs ones) and not the
+supply. Peak amplitude of w1 and w2 about their mean, the further from 150 mV, extracted core:
+
+| code | tt | slow | fast | run |
+|---|---|---|---|---|
+| 48 | 154.3 mV | 164.8 mV | 143.0 mV | `tune` |
+| 119 | 153.2 mV | 162.2 mV | 141.8 mV | `osc --at code=119` |
+| 255 | 153.1 mV | 161.4 mV | 145.0 mV | `tune` |
+
+The tune figures at tt and slow come from the full sign-off run of commit c008466, those at fast from
+`signoff sim signoff/onset_quad.toml tune --corner fast` at commit 32a4f97 (the same circuit, with
+the tuning command's first guess of the amplitude at 150 mV), and the code-119 figures from
+`signoff sim signoff/onset_quad.toml osc --corner tt,slow,fast --samples 0 --at code=119` at commit
+32a4f97. The AGC block alone sets 150.3 mV at tt, 160.1 mV at the slow corner and 140.0 mV at the fast
+one, and 150.2 and 150.5 mV at 3.0 and 3.6 V at tt.
+
+SUPPLY_SECTION
+
+JITTER_SECTION
+
 ## Power-down and wake-up
 
 With pd high every bias current is off, the logic rail is switched off by a thick-oxide header, and
