@@ -867,18 +867,18 @@ the replica. With vcp 0.5 V below vref, as the third of avdd gave at 3.3 V, the 
 Period jitter above its 100 ps budget
 -------------------------------------
 
-The estimate of ``make jitter`` at tt, code 115 (commit 955f304, extracted core) is 236.7 ps rms
-against the budget of 100 ps. The comparators' inputs give 79 ps, close to the 65 ps that the plan
-expected from their preamplifiers. The rest is the resonator's own: the currents at z (the VDBA
-pairs and mirrors, the damping blocks and vref's filters) give 174 ps, and the currents at w give
-146 ps, most of it the squarer's copy into each follower's bias, whose 46.8 pA/rtHz below 0.66 MHz
-reaches w as current noise. A hand estimate of the z part, S T / (4 C^2 A^2) over a period with 5.4 pF
-at z and 163 mV, gives 164 ps, so the resonator stores too little charge for its g_m's noise.
+The estimate of ``make jitter`` at tt, code 115 (commit 32a4f97, extracted core) is 305 ps rms
+against the budget of 100 ps (236.7 ps at commit 955f304, before the AGC's V_R moved to a copy of
+iref). The comparators' inputs give 82 ps, close to the 65 ps that the plan expected from their
+preamplifiers. The rest is the resonator's own: the currents at z (the VDBA pairs and mirrors, the
+damping blocks and vref's filters) give 172 ps, and the currents at w give 157 ps, most of it the
+squarer's copy into each follower's bias, whose 46.8 pA/rtHz below 0.66 MHz reaches w as current
+noise. A hand estimate of the z part, S T / (4 C^2 A^2) over a period with 5.4 pF at z and 162 mV,
+gives 165 ps, so the resonator stores too little charge for its g_m's noise.
 
 Not fixed. Cutting the z part by half needs C A^2 four times larger, at the same frequency a larger
 g_m and tail, which moves power, the squarer's range and the drawn VDBA; the follower's bias can be
-filtered at its copy. Neither was tried, so no attempt is recorded yet, and the estimate was not run
-again after the AGC's V_R moved to a copy of iref.
+filtered at its copy. Neither was tried, so no attempt is recorded yet.
 
 Model's loop search found no pole at code 48 in two of 200 samples
 ------------------------------------------------------------------

@@ -8,7 +8,7 @@ one edge at a time. ngspice has no periodic noise analysis and its devices make 
 transient, so the figure here is an estimate, made in three steps that ``make jitter`` runs at tt at
 code 115 (1.919 MHz in the resonator bench). Flicker noise is left out.
 
-The estimate is 237 ps rms, against a budget of 100 ps. The resonator's own noise and the follower's
+The estimate is 305 ps rms, against a budget of 100 ps. The resonator's own noise and the follower's
 bias noise give most of it, not the comparators.
 
 Method
@@ -17,7 +17,7 @@ Method
 ``make jitter`` first runs the ``resonator`` bench through ``signoff sim`` at tt. Every deck of the
 estimate takes that run's header and netlist, so the VDBAs and the squarer are simulated from their
 extracted layouts with merged fingers, as in the sign-off, and the other blocks from their schematics.
-The same run gives the settled frequency, amplitude and control level (1.9194 MHz, 163.4 mV and
+The same run gives the settled frequency, amplitude and control level (1.9205 MHz, 161.7 mV and
 vctrl 1.2126 V).
 
 **Densities.** benches/jitter_noise.sp holds the resonator's blocks at code 115 with pd low, the
@@ -102,41 +102,44 @@ within four standard errors, and every other source must have stayed at zero.
 Results
 -------
 
-.. list-table:: ``make jitter`` at tt, code 115, seed 1, 41 periods
+.. list-table:: ``make jitter`` at tt, code 115, seed 1, 42 periods, commit 32a4f97
    :header-rows: 1
 
    * - run
      - period jitter (ps rms)
    * - every source (period_jitter_ps)
-     - 236.7
+     - 305.4
    * - currents at z: VDBA pairs and mirrors, damping blocks, vref filters
-     - 174.4
+     - 172.1
    * - currents at w: followers and their bias
-     - 146.2
+     - 157.2
    * - comparators' inputs
-     - 79.1
+     - 82.0
    * - low-pass resistors
-     - 20.9
+     - 21.2
    * - every source at 1%
-     - 10.6
+     - 7.2
 
-The parts add in quadrature to 242 ps, close to the 236.7 ps of the full run. The floor run would
-give 2.4 ps if the simulation added nothing, so about 10 ps rms comes from the two runs' different
-time steps. It adds under 0.1% to the full figure, but about a quarter of the low-pass resistors'
-part in variance.
+The parts add in quadrature to 248 ps, against 305 ps of the full run. The difference is about twice
+the statistical uncertainty of 42 periods, and its cause was not looked for. The run before the AGC's
+V_R moved to a copy of iref (commit 955f304, 41 periods) gave 236.7 ps in full with parts of 174.4,
+146.2, 79.1 and 20.9 ps, which added to 242 ps, and a floor of 10.6 ps. The parts agree between the
+two runs within their uncertainty, and the densities of every source are the same to three digits.
+The floor run would give 2.4 ps if the simulation added nothing, so about 7 ps rms comes from the two
+runs' different time steps, under 0.1% of the full figure in variance.
 
 The integrators' part agrees with a hand estimate. A white current of one-sided density S into a node
 of capacitance C that swings with amplitude A moves the phase by S T / (4 C^2 A^2) in variance over a
-period T. With S = 1.166e-23 A2/Hz at each z, C = 5.4 pF and A taken as w's 163 mV, the two nodes
-give 164 ps, against 174 ps from the run. The resonator stores little charge for the noise of its
+period T. With S = 1.166e-23 A2/Hz at each z, C = 5.4 pF and A taken as w's 162 mV, the two nodes
+give 165 ps, against 172 ps from the run. The resonator stores little charge for the noise of its
 g_m, so its phase wanders by more than the whole budget before any comparator is added.
 
 The run
 -------
 
-The figures above come from one run of ``make jitter`` at commit 955f304 at tt (3.3 V, 27 C), code
-115, seed 1, with 41 periods between 12 and 34 us. It took 29 minutes on two cores, and its ngspice
-processes 2941 CPU seconds. With 41 periods each figure carries a statistical uncertainty of about
+The figures above come from one run of ``make jitter`` at commit 32a4f97 at tt (3.3 V, 27 C), code
+115, seed 1, with 42 periods between 12 and 34 us. It took 28 minutes on two cores, and its ngspice
+processes 2894 CPU seconds. With 42 periods each figure carries a statistical uncertainty of about
 11%.
 
 Limits of the estimate

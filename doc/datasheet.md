@@ -165,7 +165,14 @@ one, and 150.2 and 150.5 mV at 3.0 and 3.6 V at tt.
 
 SUPPLY_SECTION
 
-JITTER_SECTION
+**Period jitter of ph0.** ngspice makes no device noise in a transient, so this is an estimate:
+`make jitter` at commit 32a4f97 takes each block's current noise density at z and w and each
+comparator's input noise from .noise at the 2 MHz code's operating point, drives the resonator and
+comparators at tt with seeded trrandom sources of those densities, and compares each period of c0
+with a noiseless twin over 42 periods. Flicker noise is left out. The estimate is 305 ps rms
+(schematic of the other blocks with the extracted core), against a budget of 100 ps: the currents at
+z give 172 ps, those at w (most of it the follower's bias copy) 157 ps and the comparators 82 ps
+(doc/jitter.rst). At 2 MHz that is 0.06% of the period.
 
 ## Power-down and wake-up
 
