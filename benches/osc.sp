@@ -11,8 +11,9 @@ vdvdd dvdd 0 {dvdd}
 xh avdd dvdd ph0 ph1 ph2 ph3 clk_good pd harness code={code} awake=1
 
 * start near the settled oscillation, released and with the sequencer's gates open
-* The AGC sets about 150 mV (137 to 163 mV over the corners), and vctrl's guess is the one that the model's loop search starts
-* from; a guess 50 mV off moved amp_mv by 0.12 mV and quad_error_deg by 0.003 degree at tt.
+* The AGC sets about 150 mV (140 to 162 mV over the corners), and vctrl's guess is the one that the
+* model's loop search starts from; a guess 50 mV off moved amp_mv by 0.12 mV and quad_error_deg by
+* 0.003 degree at tt.
 .param amp_start=0.15
 .param vctrl_offset=0
 .param vctrl_start={vdd*(0.355+0.00016*code)}

@@ -53,8 +53,8 @@ xM4d xd vref cs8 cs8 sg13_hv_pmos w=30u l=3u
 * R_V to vref, through R_C to vcp, and sunk there. vref's filter carries only the mismatch of the source
 * and the sink, so V_R = I_r R_V follows neither avdd nor the code. R_V is rppd alone: its +170 ppm/K
 * holds V_R within 2% over -40 to 125 C, its +-10% between the bcs and wcs passives sets the corner
-* spread (about 137 to 163 mV), and a little rhigh for a flatter coefficient would widen that spread by
-* its own +-25%.
+* spread (140 to 160 mV from the fast to the slow corner), and a little rhigh for a flatter coefficient
+* would widen that spread by its own +-25%.
 xMid iref_r iref_r vss vss sg13_hv_nmos w=4u l=20u      ; receives I_r, 1.48 uA; 80 um2 for matching
 xMik vcp iref_r vss vss sg13_hv_nmos w=4u l=20u         ; sinks I_r at the foot of the string
 xMim pr iref_r vss vss sg13_hv_nmos w=4u l=20u          ; I_r into the PMOS diode

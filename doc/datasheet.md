@@ -254,6 +254,12 @@ corner above the 0.5% of the stretch row"). The second harmonic is made in the V
 swings, most in the one whose signal is on the mirror side, and in the reference gates' kick on their
 filtered vref copies. It gates nothing, and the binding limit of 2% holds at every corner.
 
+Two budgets of the plan that no row of the specification holds are not met either. The period
+jitter estimate is 305 ps rms against 100 ps, and the supply sensitivity is SUPPLY_FIGURE against
+0.5% per volt (the sections above, and the design failure notes). At two of the corner crossings
+outside the sign-off, the AGC's set point leaves the project's 135 to 165 mV window (133.5 mV with bcs
+passives in the cold, 169.5 mV with wcs passives in the heat), while the whole circuit's amplitude
+stays inside 120 to 180 mV (doc/crossings.rst).
+
 Not part of the sign-off: the blocks other than the VDBAs, the squarer and the sequencer are not
-drawn, the macro has no top-level layout, and the noise and jitter of the phases have not been
-estimated.
+drawn, and the macro has no top-level layout.
