@@ -196,3 +196,27 @@ JITTER_SEED ?= 1
 jitter: all deps
 	signoff sim signoff/onset_quad.toml resonator --corner tt --out build/jitter/resonator
 	python3 -m onsetquad.jitter build/jitter/resonator/spec/resonator/tt build/jitter/run --seed $(JITTER_SEED) -j 2
+
+# supply sensitivity at tt on transistors (outside CI): the model's trimmed code on the supply bench at
+# 3.0, 3.3 and 3.6 V, and at 3.0 and 3.6 V with one cause held at its 3.3 V level; recorded in
+# doc/supply.rst
+
+SUPPLY_RUNS = build/supply/runs
+SUPPLY_GROUPS = vdba squarer bias agc comparator
+SUPPLY_SIM = signoff sim signoff/onset_quad.toml supply --corner tt --at code=$$(cat build/supply/code) \
+	--at tstop=30u --at window=10u -j 2
+
+.PHONY: supply
+supply: all deps
+	@mkdir -p build/supply
+	signoff sim signoff/onset_quad.toml model --corner tt --samples 0 --out build/supply/model -j 1
+	python3 scripts/drift_table.py code build/supply/model > build/supply/code
+	rm -rf $(SUPPLY_RUNS)
+	$(SUPPLY_SIM) --at vdd=3.0,3.3,3.6 --out $(SUPPLY_RUNS)/whole
+	$(SUPPLY_SIM) --at vdd=3.0,3.6 --at vref_hold=$$(python3 -m onsetquad.supply vref $(SUPPLY_RUNS)) \
+		--out $(SUPPLY_RUNS)/vref
+	for group in $(SUPPLY_GROUPS); do \
+		$(SUPPLY_SIM) --at vdd=3.0,3.6 --at vdd_$$group=3.3 --out $(SUPPLY_RUNS)/$$group || exit 1; \
+	done
+	python3 -m onsetquad.supply table $(SUPPLY_RUNS) > build/supply/table.md
+	cat build/supply/table.md
