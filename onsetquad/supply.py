@@ -196,7 +196,7 @@ def table(runs, causes=tuple(CAUSES)):
         else:
             parts += overall - held
         lines.append(f"| {label} | {signed(held)} | {signed(overall - held)} | {signed(held_amplitude, 1)} |")
-    lines.append(f"| sum of the supply groups' parts | | {signed(parts)} | |")
+    lines.append(f"| sum of the groups' rows | | {signed(parts)} | |")
     return "\n".join(lines)
 
 

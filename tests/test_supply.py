@@ -28,7 +28,7 @@ def test_table_gives_the_supplies_the_largest_change_and_the_split():
     assert "| vref (1.75000 V) | +2.00 | +2.00 | +0.0 |" in text
     assert "| VDBA supply | +3.00 | +1.00 |" in text
     assert "| damping and AGC supply | +4.50 | -0.50 |" in text
-    assert "| sum of the supply groups' parts | | +4.00 | |" in text
+    assert "| sum of the groups' rows | | +4.00 | |" in text
 
 
 def test_vref_level_comes_from_the_unheld_run_at_3v3():
