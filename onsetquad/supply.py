@@ -196,7 +196,8 @@ def table(runs, causes=tuple(CAUSES)):
         else:
             parts += overall - held
         lines.append(f"| {label} | {signed(held)} | {signed(overall - held)} | {signed(held_amplitude, 1)} |")
-    lines.append(f"| sum of the groups' rows | | {signed(parts)} | |")
+    if any(name != "vref_hold" for name in pairs):
+        lines.append(f"| sum of the groups' rows | | {signed(parts)} | |")
     return "\n".join(lines)
 
 

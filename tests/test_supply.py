@@ -38,6 +38,8 @@ def test_vref_level_comes_from_the_unheld_run_at_3v3():
 def test_some_causes_alone():
     text = supply.table(supply.read_runs(CASES), ["vdd_vdba"])
     assert "VDBA supply" in text and "vref (" not in text
+    text = supply.table(supply.read_runs(CASES), ["vref_hold"])
+    assert "sum of" not in text
 
 
 @pytest.mark.parametrize("line", ["", "amp_mv = 1.48e+02x\n", "amp_mv = nan\n"])
