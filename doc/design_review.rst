@@ -238,7 +238,10 @@ steps of the plan, which are not built yet. R21 and R22 are covered by what is b
        rppd; then cut the positive term at its source.
      - Project rows agc_set_point, agc_set_point_supply (3.0 and 3.6 V at every corner) and
        agc_set_point_samples on the ``agc`` bench; ``make supply`` with its split, recorded in
-       doc/supply.rst, where the positive term's attempts and best figure stand.
+       doc/supply.rst. The set point now holds within 0.3 mV over 3.0 to 3.6 V at tt, but the
+       positive term stands alone at +3.45% per volt at code 119: vref's tie to avdd through the
+       VDBA's mirror load, the iref and ia pins and the squarer's copies. Three attempts at it are
+       recorded there and in the failure notes, and the budget is not met.
 
 Block benches outside CI
 ------------------------

@@ -829,6 +829,82 @@ sign-off needs to lose about a sixth of its CPU time to stay under 40 minutes wh
 at that speed. The largest parts are the 23 ``osc`` runs, the six tuning runs (the code-255 ones end
 the sign-off) and the nine whole-circuit runs of the trim.
 
+Fix: ``osc``, ``tune`` and the trim start near the settled oscillation (see "Whole-circuit figures
+taken before the oscillation settled"), and the trim simulates the standard cells' current only at
+tt, where power is judged. The ngspice CPU time of each bench, sampled from its processes in a full
+sign-off run before the cut (commit 595e8cf) and in the run of .ci/run after it (commit dd68eab, which
+also adds the AGC's set-point rows), both on a machine that ran other simulations beside them:
+
+.. list-table:: ngspice CPU seconds per bench
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - commit 595e8cf
+     - commit dd68eab
+   * - osc (3 corners and 20 samples)
+     - 23
+     - 7358
+     - 4307
+   * - tune
+     - 6
+     - 3795
+     - 3059
+   * - trim
+     - 9 and the cells' run
+     - 3686
+     - 2487
+   * - model
+     - 23 commands
+     - 1437
+     - 1257
+   * - logic
+     - 3
+     - 1386
+     - 1334
+   * - wake
+     - 3
+     - 1186
+     - 983
+   * - agc (new rows)
+     - 29
+     -
+     - 431
+   * - faults (dac_msb_short, comparator_no_hysteresis)
+     -
+     - 473
+     - 455
+   * - comparator, agc_loop, squarer, pd
+     - 12
+     - 620
+     - 491
+   * - all
+     -
+     - 19949
+     - 14812
+
+One ``osc`` run now takes about 190 CPU seconds against 320, the trim about 830 a corner against
+1230. The run of .ci/run at commit dd68eab passed, but took 2849 s of wall time, because other
+simulations ran beside it: two for its whole length and six more over its last 16 minutes. Its timeline
+showed the slow and fast tuning runs and the logic bench, which only the project's rows ask for,
+starting 20 and 31 minutes in, after the 29 short AGC runs: the project's rows now list the tuning
+and logic rows first.
+
+Not fixed yet. The run of .ci/run in a fresh clone of commit 52ad3fd, on an otherwise idle machine,
+passed in 2077 s of wall time and 15131 s of CPU time: under the 40 minutes that CI may take, not at
+the 30 it aims at. From the first simulation on, the trim and the model fill every core for 7
+minutes, the 23 ``osc`` runs end at 21 minutes, and the slow and fast tuning runs, started at 21
+minutes, end the sign-off's rows at 33 minutes, each code-255 run taking 11 minutes of wall time for
+about 570 CPU seconds while the sign-off runs more simulations than there are cores. The faults take
+2 minutes more. About 5 minutes would have to go, most of it from the code-255 runs, whose record
+needs a start closer to the settled amplitude before it can be shortened (below).
+
+Tried: a code-255 record of 7 us in place of 11.5 us, with a window of 5.5 us (23 cycles). At tt and
+slow it gave f_top, the amplitude and the headroom within 0.01%, 0.9 mV and 0.3 mV of the long
+record, but at the fast corner the amplitude rose by 0.94 mV over the short window, a slow swing of
+the amplitude loop after the start that the long window averages out, so the check against figures
+taken below the settled state failed. It was taken back.
+
 Whole-circuit figures taken before the oscillation settled
 ----------------------------------------------------------
 
@@ -893,3 +969,32 @@ at code 48 (0.96 uA at an I_B of 2.22 uA, against 1.02 uA in sample 1).
 
 Not fixed. The cause was not found, and the two samples were not run again. The 20 samples of the
 sign-off's own rows all fit.
+
+Supply sensitivity above 0.5% per volt
+--------------------------------------
+
+With V_R a tap of avdd, the resonator at tt and code 115 rose by 2.0% per volt, the pair's
+compression at the supply-following amplitude offsetting part of a larger positive term. Since V_R
+comes from a copy of iref (commit c008466) the amplitude holds within 1.4 mV over 3.0 to 3.6 V, and
+the positive term stands alone: ``make supply`` at tt and the trimmed code 119 (commit 5a6d479,
+extracted core) gives 1.97922, 1.99862 and 2.01930 MHz at 3.0, 3.3 and 3.6 V, +3.45% per volt at the
+most. Runs with one cause held split it into vref's tie to avdd (+1.30% per volt, through the VDBA's
+mirror load, whose output device sees its drain follow vref), the DAC and squarer's supply (+1.08%,
+the iref and ia pins following avdd and the squarer's doubling copy) and the VDBAs' own supply
+(+0.95%, the squarer's output copies sinking from the VDBAs' diodes).
+
+Three attempts, each on a scratch copy at tt, none kept (doc/supply.rst):
+
+1. vref pivoted at its 3.0 V level by a copy of I_A into the divider's lower strip: +2.21% per volt,
+   but vref no longer follows the pair replica with the code and the corner, and at the slow corner
+   the tail had no margin and the code-255 run found no settled cycles.
+2. The iref pin held near 0.9 V by an NMOS cascode: +2.35% per volt, the DAC and squarer's part gone,
+   f 2.0% lower, and the cancellation relies on the bench's ia sink.
+3. The squarer's doubling and output copies cascoded from its own cascode bias (schematic, since the
+   squarer is drawn): +2.60% per volt against +3.48 as built, but the copies starve at code 255 and
+   the oscillation died there.
+
+All three together gave +0.19% per volt at code 119 with f 5.7% lower, so the budget is within reach,
+but only once vref's part is cut in the VDBA's mirror load, where it arises, and the squarer's
+cascodes get a bias that follows the code. Both change drawn cells. Not met: the best figure of the
+circuit as built is +3.45% per volt.

@@ -126,7 +126,7 @@ def spectrum(run, out, name):
     data = settled_osc(run)
     time, w1 = data["time"], data["w1"]
     frequency = measure.frequency(time, w1)
-    cycles = 16
+    cycles = 12
     amplitudes = np.abs(measure.spectrum(time, w1, frequency, cycles=cycles, points=128))
     harmonics = np.arange(1, 11)
     levels = 20 * np.log10(amplitudes[harmonics * cycles] / amplitudes[cycles])

@@ -70,7 +70,7 @@ configuration of kind analog, and the whole-circuit benches simulate their extra
 ## Results
 
 All figures come from one full sign-off run (`signoff run signoff/onset_quad.toml`), the one that
-`.ci/run` made in a fresh clone of commit b41d89c on 2026-12-25 (verdict SIGNOFF PASS: every row is
+`.ci/run` made in a fresh clone of commit 52ad3fd on 2026-12-26 (verdict SIGNOFF PASS: every row is
 met but the stretch row thd_typical, which gates nothing and stands on the pending list). The two
 VDBAs and the squarer are simulated from their layouts, extracted by Magic with capacitance only and
 their parallel fingers merged; every other block from its schematic, with the kit's junction areas
@@ -80,51 +80,55 @@ the Verilog-A model's figures, "RTL" for the sequencer's testbench in Icarus and
 the sequencer after the OpenROAD flow. The corners are tt (3.3 V, dvdd 1.2 V, 27 C), slow (ss, wcs
 passives, 3.0 V, dvdd 1.08 V, -40 C) and fast (ff, bcs passives, 3.6 V, dvdd 1.32 V, 125 C); a blank
 cell is a corner at which the row is not judged, words in brackets are the run's own (a temperature
-of the row's own, a statistic over mismatch samples), and the figure column names the bench and the
-figure it prints. thd_typical and drift are stretch rows, which gate nothing.
+of the row's own, a supply or a statistic over mismatch samples), and the figure column names the
+bench and the figure it prints. thd_typical and drift are stretch rows, which gate nothing.
 `signoff sim signoff/onset_quad.toml BENCH --corner tt` repeats one bench at one corner. The same
-.ci/run took 2313 s of wall time and 16733 s of CPU time on 8 cores, and its four planted faults
+.ci/run took 2077 s of wall time and 15131 s of CPU time on 8 cores, over the 30 minutes that CI aims
+at (design failure notes, "Sign-off over 40 minutes on a slower run"), and its four planted faults
 (two in circuits, one in the squarer's layout, one in the sequencer's RTL) were each caught.
 
 | row | limit | tt | slow | fast | figure | netlist |
 |---|---|---|---|---|---|---|
-| freq_trimmed | 1.98 to 2.02 MHz | 1.995 | 2.003 | 2.007 | trim.freq_mhz | extracted core |
-| model_agreement | at most 3.0 % | 0.3716 | 0.3646 | 0.4282 | trim.model_error_pct | extracted core |
-| thd | at most 2.0 % | 0.7095 | 0.7452 | 0.7496 | trim.thd_pct | extracted core |
-| thd_typical | at most 0.5 % | 0.7095 |  |  | trim.thd_pct | extracted core |
-| power | at most 1.5 mW | 1.045 |  |  | trim.power_mw | extracted core |
+| freq_trimmed | 1.98 to 2.02 MHz | 1.999 | 2.008 | 2.003 | trim.freq_mhz | extracted core |
+| model_agreement | at most 3.0 % | 0.2774 | 0.3502 | 0.2274 | trim.model_error_pct | extracted core |
+| thd | at most 2.0 % | 0.714 | 0.913 | 0.5471 | trim.thd_pct | extracted core |
+| thd_typical | at most 0.5 % | 0.714 |  |  | trim.thd_pct | extracted core |
+| power | at most 1.5 mW | 1.056 |  |  | trim.power_mw | extracted core |
 | monotonic | at least 1 | 1 | 1 | 1 | model.monotonic | model, fitted on the extracted core |
-| step | at most 1.5 % | 1.038 | 1.039 | 1.009 | model.step_max_pct | model, fitted on the extracted core |
+| step | at most 1.5 % | 1.036 | 1.041 | 1.005 | model.step_max_pct | model, fitted on the extracted core |
 | monotonic_mismatch | at least 1 | 1 to 1 (sample 20) |  |  | model.monotonic | model, fitted on the extracted core |
-| step_mismatch | at most 1.5 % | 1.026 to 1.286 (sample 20) |  |  | model.step_max_pct | model, fitted on the extracted core |
-| drift | at most 25 % | 16.16 | 16.53 | 16.41 | model.drift_pct | model, fitted on the extracted core |
-| quadrature | at most 4.0 deg | 0.5663 | 1.007 | 0.5792 | osc.quad_error_deg | extracted core |
-| quadrature_mismatch | at most 4.0 deg | -0.1669 to 2.298 (3sigma of 20 samples) |  |  | osc.quad_error_deg | extracted core |
-| amplitude | 120 to 180 mV | 155.6 | 140.9 | 171.1 | osc.amp_mv | extracted core |
-| tune_top | at least 4.0 MHz | 4.353 |  |  | tune.f_top_mhz | extracted core |
-| tune_bottom | at most 1.0 MHz | 0.6286 |  |  | tune.f_bottom_mhz | extracted core |
-| wake_time | at most 25 us | 17.79 | 20.4 | 18.35 | wake.t_good_us | extracted core |
-| wake_frequency | at most 1.0 % | 0.07631 | 0.04751 | 0.05427 | wake.freq_error_pct | extracted core |
-| agc_settling | at most 20 us | 9.424 | 7.393 | 11.27 | wake.amp_settle_us | extracted core |
-| agc_stability | at least 45 deg | 71.01 | 69.73 | 68.07 | agc_loop.pm_deg | extracted core |
-| pd_current | at most 1.0 uA | 0.04124 (temp=125) | 0.01781 (temp=125) | 0.1511 (temp=125) | pd.i_total_ua | extracted core |
+| step_mismatch | at most 1.5 % | 0.9884 to 1.26 (sample 20) |  |  | model.step_max_pct | model, fitted on the extracted core |
+| drift | at most 25 % | 16.23 | 16.45 | 16.71 | model.drift_pct | model, fitted on the extracted core |
+| quadrature | at most 4.0 deg | 0.4703 | 0.6074 | 0.5023 | osc.quad_error_deg | extracted core |
+| quadrature_mismatch | at most 4.0 deg | -0.394 to 2.333 (3sigma of 20 samples) |  |  | osc.quad_error_deg | extracted core |
+| amplitude | 120 to 180 mV | 153.3 | 162.1 | 141.8 | osc.amp_mv | extracted core |
+| tune_top | at least 4.0 MHz | 4.356 |  |  | tune.f_top_mhz | extracted core |
+| tune_bottom | at most 1.0 MHz | 0.6281 |  |  | tune.f_bottom_mhz | extracted core |
+| wake_time | at most 25 us | 17.64 | 20.38 | 18.25 | wake.t_good_us | extracted core |
+| wake_frequency | at most 1.0 % | 0.07238 | 0.04563 | 0.03767 | wake.freq_error_pct | extracted core |
+| agc_settling | at most 20 us | 9.274 | 6.198 | 12.84 | wake.amp_settle_us | extracted core |
+| agc_stability | at least 45 deg | 70.9 | 68.53 | 65.34 | agc_loop.pm_deg | extracted core |
+| pd_current | at most 1.0 uA | 0.04139 (temp=125) | 0.01795 (temp=125) | 0.1514 (temp=125) | pd.i_total_ua | extracted core |
 | logic_bench | at most 0 | 0 |  |  | rtl.failures | RTL |
 | logic_checks | at least 1 | 3.628e+04 |  |  | rtl.checks | RTL |
 | logic_setup_slack | at least 0 ns | 0.264 |  |  | flow.setup_slack_ns | routed layout |
 | logic_hold_slack | at least 0 ns | 0.098 |  |  | flow.hold_slack_ns | routed layout |
 | logic_violations | at most 0 | 0 |  |  | flow.violations | routed layout |
-| tune_top_corners | at least 4.0 MHz | 4.353 | 4.358 | 4.187 | tune.f_top_mhz | extracted core |
-| tune_bottom_corners | at most 1.0 MHz | 0.6286 | 0.6425 | 0.5942 | tune.f_bottom_mhz | extracted core |
-| comparator_hysteresis | 2.0 to 20.0 mV | 5.608 | 3.053 | 12.63 | comparator.cmp_hyst_mv | schematic |
-| comparator_skew | at most 1.0 ns | 0.12 | 0.14 | 0.09 | comparator.cmp_skew_ns | schematic |
-| squarer_law | at most 10.0 % | 5.365 | 4.801 | 7.89 | squarer.sq_err_max_pct | extracted core |
-| amplitude_samples | 120 to 180 mV | 153.6 to 161.4 (sample 20) |  |  | osc.amp_mv | extracted core |
-| headroom_top | at least 0 mV | 212.7 | 40.29 | 376.1 | tune.headroom_top_mv | extracted core |
+| tune_top_corners | at least 4.0 MHz | 4.356 | 4.351 | 4.198 | tune.f_top_mhz | extracted core |
+| tune_bottom_corners | at most 1.0 MHz | 0.6281 | 0.6081 | 0.6129 | tune.f_bottom_mhz | extracted core |
+| headroom_top | at least 0 mV | 229.1 | 64.22 | 413.2 | tune.headroom_top_mv | extracted core |
 | logic_wake_count | 32 to 32 | 32 | 32 | 32 | logic.edges_to_good | schematic |
 | logic_wake_glitches | at most 0 | 0 | 0 | 0 | logic.glitches_before_good | schematic |
 | logic_reset_hold | at least 20 ns | 137.4 | 220.2 | 78.01 | logic.reset_margin_ns | schematic |
+| amplitude_samples | 120 to 180 mV | 145.8 to 158.6 (sample 20) |  |  | osc.amp_mv | extracted core |
+| comparator_hysteresis | 2.0 to 20.0 mV | 5.608 | 3.053 | 12.63 | comparator.cmp_hyst_mv | schematic |
+| comparator_skew | at most 1.0 ns | 0.12 | 0.14 | 0.09 | comparator.cmp_skew_ns | schematic |
+| squarer_law | at most 10.0 % | 5.365 | 4.801 | 7.89 | squarer.sq_err_max_pct | extracted core |
+| agc_set_point | 135 to 165 mV | 150.3 | 160.1 | 140 | agc.amp_set_mv | schematic |
+| agc_set_point_supply | 135 to 165 mV | 150.2 to 150.5 (vdd=3.6) | 160.1 to 160.5 (vdd=3.6) | 139.7 to 140 (vdd=3.6) | agc.amp_set_mv | schematic |
+| agc_set_point_samples | 135 to 165 mV | 145.7 to 158.1 (sample 20) |  |  | agc.amp_set_mv | schematic |
 
-Written by scripts/results_table.py from .ci/run in a fresh clone of commit b41d89c.
+Written by scripts/results_table.py from .ci/run in a fresh clone of commit 52ad3fd.
 
 The pending list of the sign-off, signoff/pending, holds every row of the specification that is not
 met yet, with its best figure. The datasheet (doc/datasheet.md) gives the same figures as minimum,

@@ -67,25 +67,28 @@ and HBTs, 3.0 V, dvdd 1.08 V, -40 C) and fast (ff devices, bcs passives, 3.6 V, 
 
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| Frequency at the trimmed code | best of the model's code and its two neighbours, trimmed at each corner | 1.9949 | 1.9949 | 2.0067 | MHz | extracted core |
-| Frequency at code 255 |  | 4.187 | 4.353 | 4.358 | MHz | extracted core |
-| Frequency at code 48 |  | 0.594 | 0.629 | 0.642 | MHz | extracted core |
+| Frequency at the trimmed code | best of the model's code and its two neighbours, trimmed at each corner | 1.9992 | 1.9992 | 2.0081 | MHz | extracted core |
+| Frequency at code 255 |  | 4.198 | 4.356 | 4.356 | MHz | extracted core |
+| Frequency at code 48 |  | 0.608 | 0.628 | 0.628 | MHz | extracted core |
 | Monotonic over the 256 codes | 1 = yes | 1 | 1 | 1 |  | model, fitted on the extracted core |
 | Largest step within 1.8 to 2.2 MHz |  | 1.01 | 1.04 | 1.04 | % | model, fitted on the extracted core |
-| Largest step within 1.8 to 2.2 MHz | 20 mismatch samples | 1.03 |  | 1.29 | % | model, fitted on the extracted core |
-| Drift of a 27 C trim | -40 to 125 C | 16.2 | 16.2 | 16.5 | % | model, fitted on the extracted core |
-| Verilog-A model against the whole circuit | frequency at the model's code | 0.36 | 0.37 | 0.43 | % | extracted core |
-| Quadrature error | code 115 | 0.57 | 0.57 | 1.01 | deg | extracted core |
-| Quadrature error | mean + 3 sigma, 20 samples |  |  | 2.30 | deg | extracted core |
-| Amplitude at w, peak | code 115 | 140.9 | 155.6 | 171.1 | mV | extracted core |
-| Amplitude at w, peak | 20 samples | 153.6 |  | 161.4 | mV | extracted core |
-| THD at w | trimmed code | 0.71 | 0.71 | 0.75 | % | extracted core |
-| Active power | 3.3 V, trimmed code, with ia and iref |  | 1.045 |  | mW | extracted core |
+| Largest step within 1.8 to 2.2 MHz | 20 mismatch samples | 0.99 |  | 1.26 | % | model, fitted on the extracted core |
+| Drift of a 27 C trim | -40 to 125 C | 16.2 | 16.2 | 16.7 | % | model, fitted on the extracted core |
+| Verilog-A model against the whole circuit | frequency at the model's code | 0.23 | 0.28 | 0.35 | % | extracted core |
+| Quadrature error | code 115 | 0.47 | 0.47 | 0.61 | deg | extracted core |
+| Quadrature error | mean + 3 sigma, 20 samples |  |  | 2.33 | deg | extracted core |
+| Amplitude at w, peak | code 115 | 141.8 | 153.3 | 162.1 | mV | extracted core |
+| Amplitude at w, peak | 20 samples | 145.8 |  | 158.6 | mV | extracted core |
+| AGC set point, block alone | vctrl at the damping's zero | 140.0 | 150.3 | 160.1 | mV | schematic |
+| AGC set point, block alone | 3.0 and 3.6 V | 139.7 |  | 160.5 | mV | schematic |
+| AGC set point, block alone | 20 samples | 145.7 |  | 158.1 | mV | schematic |
+| THD at w | trimmed code | 0.55 | 0.71 | 0.91 | % | extracted core |
+| Active power | 3.3 V, trimmed code, with ia and iref |  | 1.056 |  | mW | extracted core |
 | Power-down current | 125 C, avdd and dvdd | 0.018 | 0.041 | 0.151 | uA | extracted core |
-| pd release to clk_good | code 115 | 17.8 | 17.8 | 20.4 | us | extracted core |
-| Frequency error after clk_good | against settled | 0.05 | 0.08 | 0.08 | % | extracted core |
-| Amplitude settling to 10% | from pd release | 7.4 | 9.4 | 11.3 | us | extracted core |
-| Amplitude loop phase margin |  | 68.1 | 71.0 | 71.0 | deg | extracted core |
+| pd release to clk_good | code 115 | 17.6 | 17.6 | 20.4 | us | extracted core |
+| Frequency error after clk_good | against settled | 0.04 | 0.07 | 0.07 | % | extracted core |
+| Amplitude settling to 10% | from pd release | 6.2 | 9.3 | 12.8 | us | extracted core |
+| Amplitude loop phase margin |  | 65.3 | 70.9 | 70.9 | deg | extracted core |
 | Comparator hysteresis |  | 3.1 | 5.6 | 12.6 | mV | schematic |
 | ph0 to ph2 rise skew |  | 0.09 | 0.12 | 0.14 | ns | schematic |
 | Edges of ph_raw0 to clk_good | logic at transistor level | 32 | 32 | 32 |  | schematic |
@@ -93,7 +96,7 @@ and HBTs, 3.0 V, dvdd 1.08 V, -40 C) and fast (ff devices, bcs passives, 3.6 V, 
 | Sequencer setup slack | routed, slow and fast, 5% derate |  | 0.26 |  | ns | routed layout |
 | Sequencer hold slack | routed, slow and fast, 5% derate |  | 0.10 |  | ns | routed layout |
 
-Written by scripts/datasheet_table.py from .ci/run in a fresh clone of commit b41d89c.
+Written by scripts/datasheet_table.py from .ci/run in a fresh clone of commit 52ad3fd.
 
 Min and max are taken over the three corners (over the 20 mismatch samples for a condition that
 names them), typ is the tt corner. The source column says which netlist made the figure: "extracted
@@ -163,7 +166,14 @@ the tuning command's first guess of the amplitude at 150 mV), and the code-119 f
 32a4f97. The AGC block alone sets 150.3 mV at tt, 160.1 mV at the slow corner and 140.0 mV at the fast
 one, and 150.2 and 150.5 mV at 3.0 and 3.6 V at tt.
 
-SUPPLY_SECTION
+**Supply sensitivity.** `make supply` at commit 5a6d479 (the same circuit) runs the resonator bench at
+tt at the trimmed code 119 at 3.0, 3.3 and 3.6 V (extracted core): 1.97922, 1.99862 and 2.01930 MHz,
+with the amplitude at 154.4, 154.9 and 155.8 mV. The largest change is +3.45% per volt, against a
+budget of 0.5% per volt, and is not met. Runs with one cause held split it into vref's tie to avdd
+(+1.30% per volt), the DAC and squarer's supply (+1.08%) and the VDBAs' own supply (+0.95%); three
+attempts at those parts are recorded in doc/supply.rst and the design failure notes. Before V_R
+moved off avdd, the compression at the supply-following amplitude offset part of the rise, and the
+resonator gave +2.0% per volt at code 115.
 
 **Period jitter of ph0.** ngspice makes no device noise in a transient, so this is an estimate:
 `make jitter` at commit 32a4f97 takes each block's current noise density at z and w and each
@@ -206,11 +216,11 @@ supply of each sign-off corner (tt at 3.3 V, ss at 3.0 V, ff at 3.6 V), as a tes
 
 | corner | bisection, code: MHz (kept in bold) | found | neighbours, MHz | kept code | MHz |
 |---|---|---|---|---|---|
-| tt | 128: 2.169, **64: 0.944**, **96: 1.568**, **112: 1.871**, 120: 2.021, **116: 1.946**, **118: 1.984**, 119: 2.002 | 118 | 117: 1.965, 119: 2.002 | 119 | 2.002 |
-| slow | **128: 1.908**, 192: 2.897, 160: 2.412, 144: 2.163, 136: 2.036, **132: 1.972**, 134: 2.004, **133: 1.988** | 133 | 132: 1.972, 134: 2.004 | 134 | 2.004 |
-| fast | 128: 2.490, **64: 1.075**, **96: 1.798**, 112: 2.147, **104: 1.973**, 108: 2.061, 106: 2.017, **105: 1.995** | 105 | 104: 1.973, 106: 2.017 | 105 | 1.995 |
+| tt | 128: 2.171, **64: 0.948**, **96: 1.571**, **112: 1.874**, 120: 2.023, **116: 1.949**, **118: 1.986**, 119: 2.005 | 118 | 117: 1.968, 119: 2.005 | 119 | 2.005 |
+| slow | **128: 1.898**, 192: 2.890, 160: 2.404, 144: 2.154, 136: 2.027, **132: 1.963**, **134: 1.995**, 135: 2.011 | 134 | 133: 1.979, 135: 2.011 | 134 | 1.995 |
+| fast | 128: 2.508, **64: 1.107**, **96: 1.821**, 112: 2.168, **104: 1.995**, 108: 2.082, 106: 2.039, 105: 2.017 | 104 | 103: 1.974, 105: 2.017 | 104 | 1.995 |
 
-Written by scripts/trim_example.py from the model bench of .ci/run in a fresh clone of commit b41d89c.
+Written by scripts/trim_example.py from the model bench of .ci/run in a fresh clone of commit 52ad3fd.
 
 At the slow corner's process and supply the code comes out higher (134) and at the fast corner's
 lower (105), and the same codes then drift with temperature as the characteristics above give.
@@ -227,10 +237,10 @@ the sequencer's routed die area from `make flow`.
 |---|---|---|---|
 | squarer | 1 | 35818 | drawn |
 | vdba | 2 | 10915 | drawn |
-| dac | 1 | 32260 | estimate |
+| dac | 1 | 35142 | estimate |
 | bias | 1 | 7903 | estimate |
 | damp | 2 | 3625 | estimate |
-| agc | 1 | 26448 | estimate |
+| agc | 1 | 27259 | estimate |
 | comparator | 2 | 3538 | estimate |
 | ls_down | 2 | 11 | estimate |
 | ls_up | 9 | 44 | estimate |
@@ -239,7 +249,7 @@ the sequencer's routed die area from `make flow`.
 | sequencer | 1 | 3736 | routed |
 
 cell to gate area ratio of the drawn cells: 5.04
-total of the blocks: 153448 um2 (0.1534 mm2), without the wiring between them
+total of the blocks: 157140 um2 (0.1571 mm2), without the wiring between them
 
 The drawn cells' areas are their bounding boxes. The routed sequencer's core is 2199 um2, of which
 its standard cells take 1034 um2, inside a die of 3736 um2 that holds its power ring. The wiring
@@ -255,7 +265,7 @@ swings, most in the one whose signal is on the mirror side, and in the reference
 filtered vref copies. It gates nothing, and the binding limit of 2% holds at every corner.
 
 Two budgets of the plan that no row of the specification holds are not met either. The period
-jitter estimate is 305 ps rms against 100 ps, and the supply sensitivity is SUPPLY_FIGURE against
+jitter estimate is 305 ps rms against 100 ps, and the supply sensitivity is +3.45% per volt against
 0.5% per volt (the sections above, and the design failure notes). At two of the corner crossings
 outside the sign-off, the AGC's set point leaves the project's 135 to 165 mV window (133.5 mV with bcs
 passives in the cold, 169.5 mV with wcs passives in the heat), while the whole circuit's amplitude
