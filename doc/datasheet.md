@@ -258,13 +258,13 @@ will come out larger than the total above.
 
 ## Not yet met
 
-The sign-off's pending list (signoff/pending) holds one row, the stretch row for THD at the typical
-corner: 0.71% against 0.5%, with three recorded attempts (design failure notes, "THD at the typical
-corner above the 0.5% of the stretch row"). The second harmonic is made in the VDBA pairs as z
+The sign-off's pending list (signoff/pending) holds the stretch row for THD at the typical corner
+and the two budgets below. THD at the typical corner is 0.71% against 0.5%, with three recorded
+attempts (design failure notes, "THD at the typical corner above the 0.5% of the stretch row"). The second harmonic is made in the VDBA pairs as z
 swings, most in the one whose signal is on the mirror side, and in the reference gates' kick on their
 filtered vref copies. It gates nothing, and the binding limit of 2% holds at every corner.
 
-Two budgets of the plan that no row of the specification holds are not met either. The period
+Two budgets of the plan that no row of the specification holds are not met. The period
 jitter estimate is 305 ps rms against 100 ps, and the supply sensitivity is +3.45% per volt against
 0.5% per volt (the sections above, and the design failure notes). At two of the corner crossings
 outside the sign-off, the AGC's set point leaves the project's 135 to 165 mV window (133.5 mV with bcs
