@@ -886,9 +886,8 @@ also adds the AGC's set-point rows), both on a machine that ran other simulation
 One ``osc`` run now takes about 190 CPU seconds against 320, the trim about 830 a corner against
 1230. The run of .ci/run at commit dd68eab passed, but took 2849 s of wall time, because other
 simulations ran beside it: two for its whole length and six more over its last 16 minutes. Its timeline
-showed the slow and fast tuning runs and the logic bench, which only the project's rows ask for,
-starting 20 and 31 minutes in, after the 29 short AGC runs: the project's rows now list the tuning
-and logic rows first.
+showed the logic bench, which only the project's rows ask for, starting 31 minutes in, after the 29
+short AGC runs: the project's rows now list the tuning and logic rows first.
 
 Not fixed yet. The run of .ci/run in a fresh clone of commit 52ad3fd, on an otherwise idle machine,
 passed in 2077 s of wall time and 15131 s of CPU time: under the 40 minutes that CI may take, not at
@@ -901,9 +900,9 @@ needs a start closer to the settled amplitude before it can be shortened (below)
 
 Tried: a code-255 record of 7 us in place of 11.5 us, with a window of 5.5 us (23 cycles). At tt and
 slow it gave f_top, the amplitude and the headroom within 0.01%, 0.9 mV and 0.3 mV of the long
-record, but at the fast corner the amplitude rose by 0.94 mV over the short window, a slow swing of
-the amplitude loop after the start that the long window averages out, so the check against figures
-taken below the settled state failed. It was taken back.
+record, but at the fast corner the amplitude rose by 0.94 mV over the short window, where the long record's
+window had shown a fall of -0.01 mV, probably a slow swing of the amplitude loop after the start, so
+the check against figures taken below the settled state failed. It was taken back.
 
 Whole-circuit figures taken before the oscillation settled
 ----------------------------------------------------------
