@@ -105,8 +105,8 @@ stays in the pending list of the sign-off until the bench exists.
        least 0 at every corner. The model is fitted at codes 48, 115 and 255 (R14). At the
        fast corner the amplitude at code 255 settled at about 191 mV, above the nominal code's 120 to
        180 mV, because the AGC's high clamp leaked into vctrl there (failure notes); with the high
-       tap at 0.46 avdd it settles at 145.0 mV (``tune`` at the fast corner, commit c008466). In the run of .ci/run at commit 3c14bf4, f(255) is 4.35, 4.36 and 4.19 MHz and
-       headroom_top_mv 213, 40 and 376 mV at tt, slow and fast.
+       tap at 0.46 avdd it settles at 145.0 mV. In the run of .ci/run at commit 52ad3fd, f(255) is
+       4.36, 4.35 and 4.20 MHz and headroom_top_mv 229, 64 and 413 mV at tt, slow and fast.
    * - R11
      - A replica of one detector cell at V_R cannot balance two quadrature cells, so the set point
        lands near 410 mV, or at sqrt(2) V_R with a doubled mirror.

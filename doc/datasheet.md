@@ -155,15 +155,13 @@ supply. Peak amplitude of w1 and w2 about their mean, the further from 150 mV, e
 
 | code | tt | slow | fast | run |
 |---|---|---|---|---|
-| 48 | 154.3 mV | 164.8 mV | 143.0 mV | `tune` |
+| 48 | 154.5 mV | 164.7 mV | 143.0 mV | `tune` |
 | 119 | 153.2 mV | 162.2 mV | 141.8 mV | `osc --at code=119` |
-| 255 | 153.1 mV | 161.4 mV | 145.0 mV | `tune` |
+| 255 | 153.2 mV | 161.4 mV | 145.0 mV | `tune` |
 
-The tune figures at tt and slow come from the full sign-off run of commit c008466, those at fast from
-`signoff sim signoff/onset_quad.toml tune --corner fast` at commit 32a4f97 (the same circuit, with
-the tuning command's first guess of the amplitude at 150 mV), and the code-119 figures from
+The tune figures come from the run of .ci/run at commit 52ad3fd, and the code-119 figures from
 `signoff sim signoff/onset_quad.toml osc --corner tt,slow,fast --samples 0 --at code=119` at commit
-32a4f97. The AGC block alone sets 150.3 mV at tt, 160.1 mV at the slow corner and 140.0 mV at the fast
+32a4f97 (the same circuit). The AGC block alone sets 150.3 mV at tt, 160.1 mV at the slow corner and 140.0 mV at the fast
 one, and 150.2 and 150.5 mV at 3.0 and 3.6 V at tt.
 
 **Supply sensitivity.** `make supply` at commit 5a6d479 (the same circuit) runs the resonator bench at
