@@ -51,7 +51,7 @@ xM4d xd vref cs8 cs8 sg13_hv_pmos w=30u l=3u
 * V_R from an unmodulated copy of iref
 * I_r, 32/108 of iref from the DAC's reference diode, runs down one string: sourced into vrh, through
 * R_V to vref, through R_C to vcp, and sunk there. vref's filter carries only the mismatch of the source
-* and the sink, so V_R = I_r R_V follows neither avdd nor the code. R_V is rppd alone: its +170 ppm/K
+* and the sink, so V_R = I_r R_V follows iref alone, not avdd or the code. R_V is rppd alone: its +170 ppm/K
 * holds V_R within 2% over -40 to 125 C, its +-10% between the bcs and wcs passives sets the corner
 * spread (140 to 160 mV from the fast to the slow corner), and a little rhigh for a flatter coefficient
 * would widen that spread by its own +-25%.

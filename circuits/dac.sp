@@ -22,8 +22,8 @@ xs6 d6 g avdd avdd sg13_hv_pmos w=32u l=30u ng=64
 xs7 d7 g avdd avdd sg13_hv_pmos w=64u l=30u ng=128
 
 * unscaled copy of the reference for the AGC's set point
-* 32 unit fingers give 32/108 of iref, 1.48 uA, with no bit switch in its path, so V_R = I_r R sees
-* neither the code nor the supply. It adds 9% to the gate area on g.
+* 32 unit fingers give 32/108 of iref, 1.48 uA, with no bit switch in its path, so V_R = I_r R follows
+* iref alone and not the code. It adds 9% to the gate area on g.
 xsr iref_r g avdd avdd sg13_hv_pmos w=16u l=30u ng=32
 
 * bit switches, sized to drop under 20 mV at each bit current
