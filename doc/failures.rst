@@ -895,8 +895,10 @@ the 30 it aims at. From the first simulation on, the trim and the model fill eve
 minutes, the 23 ``osc`` runs end at 21 minutes, and the slow and fast tuning runs, started at 21
 minutes, end the sign-off's rows at 33 minutes, each code-255 run taking 11 minutes of wall time for
 about 570 CPU seconds while the sign-off runs more simulations than there are cores. The faults take
-2 minutes more. About 5 minutes would have to go, most of it from the code-255 runs, whose record
-needs a start closer to the settled amplitude before it can be shortened (below).
+2 minutes more. The 15131 CPU seconds alone fill 8 cores for 31.5 minutes, so no order of the runs
+brings CI under 30 minutes: about 2500 CPU seconds must go, for example from the code-255 runs, whose
+record needs a start closer to the settled amplitude before it can be shortened (below), and from the
+20 ``osc`` samples' finding runs.
 
 Tried: a code-255 record of 7 us in place of 11.5 us, with a window of 5.5 us (23 cycles). At tt and
 slow it gave f_top, the amplitude and the headroom within 0.01%, 0.9 mV and 0.3 mV of the long
