@@ -957,6 +957,19 @@ Not fixed. Cutting the z part by half needs C A^2 four times larger, at the same
 g_m and tail, which moves power, the squarer's range and the drawn VDBA; the follower's bias can be
 filtered at its copy. Neither was tried, so no attempt is recorded yet.
 
+Supply split: two ways of holding a cause that gave wrong parts
+---------------------------------------------------------------
+
+While the supply bench's split was set up (helper runs at tt, code 119, not kept as records), two
+ways of holding a cause gave wrong answers. Holding the copy of vref of one block alone put w's DC
+level off the other blocks' copies; the AGC read that offset as amplitude and the oscillation died.
+The bench therefore holds vref as a whole, through 1 ohm at the bias block's output. A small-signal
+deck with vctrl fixed gave vref's part the wrong sign, because vctrl moves with the supply where the
+loop settles; with vctrl searched until the loop's poles sit on the axis, it matched the transient
+split within 0.05% per volt. In attempt 2 the iref pin's cascode bias first found a zero-current
+operating point, and then put the pin at 0.12 V with its gate at the diode stack's midpoint; a
+start-up leak and the gate at the stack's top fixed both (doc/supply.rst).
+
 Model's loop search found no pole at code 48 in two of 200 samples
 ------------------------------------------------------------------
 
