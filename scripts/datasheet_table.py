@@ -34,7 +34,7 @@ LINES = [
     ("AGC set point, block alone", "20 samples", "agc_set_point_samples", "mV", 1),
     ("THD at w", "trimmed code", "thd", "%", 2),
     ("Active power", "3.3 V, trimmed code, with ia and iref", "power", "mW", 3),
-    ("Power-down current", "125 C, avdd and dvdd", "pd_current", "uA", 3),
+    ("Power-down current", "125 C, avdd and dvdd, code 115 (the current depends on the code)", "pd_current", "uA", 3),
     ("pd release to clk_good", "code 115", "wake_time", "us", 1),
     ("Frequency error after clk_good", "against settled", "wake_frequency", "%", 2),
     ("Amplitude settling to 10%", "from pd release", "agc_settling", "us", 1),

@@ -63,7 +63,7 @@ configuration of kind analog, and the whole-circuit benches simulate their extra
 | ia | current input | avdd | I_A, 10 uA, sunk from the pin |
 | iref | current input | avdd | DAC reference, 5 uA, sunk from the pin |
 | trim0 to trim7 | input | dvdd | DAC code, binary, static during operation |
-| pd | input | dvdd | power-down when high |
+| pd | input | dvdd | power-down when high; must be high while avdd and dvdd rise |
 | ph0 to ph3 | output | dvdd | phases at 0, 90, 180 and 270 degrees |
 | clk_good | output | dvdd | high once the phases are valid |
 

@@ -41,13 +41,14 @@ opens the phase gates.
 | ia | current input | avdd | I_A, 10 uA, sunk from the pin by the chip's bias block |
 | iref | current input | avdd | DAC reference, 5 uA, sunk from the pin |
 | trim0 to trim7 | input | dvdd | DAC code, binary, trim0 is the LSB, static while running |
-| pd | input | dvdd | power-down when high |
+| pd | input | dvdd | power-down when high; must be high while avdd and dvdd rise |
 | ph0 to ph3 | output | dvdd | phases at 0, 90, 180 and 270 degrees |
 | clk_good | output | dvdd | high once the phases are valid |
 
-The chip's bias block must stop the ia and iref sinks while pd is high. In power-down the macro pulls
-the gate of each input mirror to avdd and ties each pin to vss through an NMOS switch, so no current
-flows whatever the sink looks like.
+The chip's bias block must stop the ia and iref sinks while pd is high, and bring them back to their
+currents within 100 ns of pd's fall. The wake-up figures hold for such sinks, and a slower start
+adds to them. In power-down the macro pulls the gate of each input mirror to avdd and ties each pin
+to vss through an NMOS switch, so no current flows whatever the sink looks like.
 
 ## Operating conditions
 
@@ -84,7 +85,7 @@ and HBTs, 3.0 V, dvdd 1.08 V, -40 C) and fast (ff devices, bcs passives, 3.6 V, 
 | AGC set point, block alone | 20 samples | 145.7 |  | 158.1 | mV | schematic |
 | THD at w | trimmed code | 0.55 | 0.71 | 0.91 | % | extracted core |
 | Active power | 3.3 V, trimmed code, with ia and iref |  | 1.056 |  | mW | extracted core |
-| Power-down current | 125 C, avdd and dvdd | 0.018 | 0.041 | 0.151 | uA | extracted core |
+| Power-down current | 125 C, avdd and dvdd, code 115 (the current depends on the code) | 0.018 | 0.041 | 0.151 | uA | extracted core |
 | pd release to clk_good | code 115 | 17.6 | 17.6 | 20.4 | us | extracted core |
 | Frequency error after clk_good | against settled | 0.04 | 0.07 | 0.07 | % | extracted core |
 | Amplitude settling to 10% | from pd release | 6.2 | 9.3 | 12.8 | us | extracted core |
@@ -184,15 +185,16 @@ z give 172 ps, those at w (most of it the follower's bias copy) 157 ps and the c
 
 ## Power-down and wake-up
 
-With pd high every bias current is off, the logic rail is switched off by a thick-oxide header, and
-ph[3:0] and clk_good are pulled low. The integrator capacitor z1 is held at a defined offset and the
-AGC's control voltage at its clamp of most damping, with no static current. On the falling edge of
-pd the bias settles in about 2 us and the oscillation starts from the held state with a known phase
-and two to five times its final amplitude, which the AGC brings down without undershoot. The
-sequencer counts 32 rising edges of ph_raw0 and then raises clk_good. Each phase gate is a latch
-that opens only while its own raw phase is low, so the first pulse on every phase is whole and no
-phase pulses before clk_good. Raising pd at any time resets the sequencer at once and forces the
-outputs low, and the next release counts from zero.
+pd must be high while avdd and dvdd rise (for example from the chip's power-on reset), because it is
+the sequencer's only reset. With pd high every bias current is off, the logic rail is switched off
+by a thick-oxide header, and ph[3:0] and clk_good are pulled low. The integrator capacitor z1 is
+held at a defined offset and the AGC's control voltage at its clamp of most damping, with no static
+current. On the falling edge of pd the bias settles in about 2 us and the oscillation starts from
+the held state with a known phase and two to five times its final amplitude, which the AGC brings
+down without undershoot. The sequencer counts 32 rising edges of ph_raw0 and then raises clk_good.
+Each phase gate is a latch that opens only while its own raw phase is low, so the first pulse on
+every phase is whole and no phase pulses before clk_good. Raising pd at any time resets the
+sequencer at once and forces the outputs low, and the next release counts from zero.
 
 ## Trim procedure
 
